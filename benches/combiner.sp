@@ -1,0 +1,72 @@
+combiner copy ratios and output over the converter's operating points
+
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+
+* REFERENCE INPUT
+* The diode branch runs from its own supply, so only the mirror output counts on vdd.
+Iref iref_d 0 1u
+XMrd iref_d iref_d vref vref sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMro ibias iref_d vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+Xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
+
+* SQUARER-1 COLLECTOR
+XMu1 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMu2 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMu3 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMu4 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMuc io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+
+* SQUARER-2 FEEDBACK DIODE
+XMfb fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* OPERATING POINTS
+* s = 0 is vctrl = 0.3 V (Io1 2.24 uA, Io2 4.06 uA) and s = 1 is vctrl = 0.9 V
+* (Io1 4.05 uA, Io2 2.24 uA). The sweep runs 5% beyond the low end, where Iout
+* falls to 0.15 uA, and 10% beyond the high end.
+Vs s 0 0
+Bio1 io1g1 0 I = 2.24u + 1.81u*v(s)
+Bio2 vdd fb2 I = (4.06u - 1.82u*v(s))/4
+
+Xcomb vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
+
+* LOAD
+Vout iout load 0
+XMload load load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.control
+save v(s) v(iout) v(xcomb.sum) v(xcomb.nin) v(fb2) v(xcomb.pin) v(in1) i(vout)
++ @m.xcomb.xmpc.msky130_fd_pr__pfet_01v8[id]
++ @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id]
+dc vs -0.05 1.1 0.05
+
+let io1 = 2.24u + 1.81u*v(s)
+let io2 = 4.06u - 1.82u*v(s)
+let icopy = abs(@m.xcomb.xmpc.msky130_fd_pr__pfet_01v8[id])
+let isink12 = @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id]
+let isink34 = @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id]
+let isink = isink12 + isink34
+let iload = i(vout)
+let perr = abs(icopy/(2*io1) - 1)*100
+let nerr = abs(isink/io2 - 1)*100
+let oerr = abs(iload/(2*io1 - io2) - 1)*100
+let dn = v(xcomb.nin) - v(fb2)
+let dp = v(xcomb.pin) - v(in1)
+meas dc ratio_p_err_pct max perr
+meas dc ratio_n_err_pct max nerr
+meas dc iout_err_pct max oerr
+meas dc iout_err_range_pct max oerr from=0 to=1
+meas dc sum_min_v min v(xcomb.sum)
+meas dc sum_max_v max v(xcomb.sum)
+meas dc iout_min_v min v(iout)
+meas dc iout_max_v max v(iout)
+meas dc sink_drain_offset_max_v max dn
+meas dc sink_drain_offset_min_v min dn
+meas dc inner_offset_max_v max dp
+meas dc inner_offset_min_v min dp
+.endc
+.end

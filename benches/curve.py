@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Transfer-curve figures of the sweep bench: span, least slope, deviation, cover and fold-back."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOW, HIGH = 0.3, 0.9  # control range, V
+FLOOR, CEILING = 0.5e-6, 5e-6  # output window at the ends, A
+UNIT = 1e-6  # dB reference, A
+
+
+def read_sweep(path):
+    """Return (vctrl, iout) from ngspice wrdata columns: scale v(vctrl) scale i(Vsense)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no sweep data")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable sweep data ({error})") from None
+    if data.shape[1] != 4 or data.shape[0] < 20:
+        raise ValueError(f"{path}: expected 4 columns and 20 rows or more, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-numeric values in sweep data")
+    return data[:, 1], data[:, 3]
+
+
+def to_db(current):
+    return 20 * np.log10(current / UNIT)
+
+
+def figures(vctrl, iout):
+    vctrl = np.asarray(vctrl, dtype=float)
+    iout = np.asarray(iout, dtype=float)
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("control voltage must rise through the sweep")
+    if vctrl[0] > 0.01 or vctrl[-1] < HIGH:
+        raise ValueError(f"sweep must run from 0 V past {HIGH} V, got {vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+    inside = (vctrl >= LOW - 1e-9) & (vctrl <= HIGH + 1e-9)
+    if inside.sum() < 10:
+        raise ValueError("fewer than 10 points inside the control range")
+    if np.any(iout[vctrl <= HIGH + 1e-9] <= 0):
+        raise ValueError("output current is not positive below the top of the control range")
+
+    grid = np.concatenate(([LOW], vctrl[inside & (vctrl > LOW) & (vctrl < HIGH)], [HIGH]))
+    level = to_db(np.interp(grid, vctrl, iout))
+    slope = np.diff(level) / np.diff(grid)
+    fit = np.polyval(np.polyfit(grid, level, 1), grid)
+    low_current, high_current = np.interp([LOW, HIGH], vctrl, iout)
+
+    below = vctrl < LOW
+    foldback = np.max(to_db(iout[below]) - to_db(low_current)) if below.any() else -np.inf
+    return {
+        "span_db": level[-1] - level[0],
+        "min_slope_db_per_v": slope.min(),
+        "deviation_db": np.abs(level - fit).max(),
+        "cover_db": min(20 * np.log10(FLOOR / low_current), 20 * np.log10(high_current / CEILING)),
+        "foldback_db": max(foldback, 0.0),
+        "iout_0p3_ua": low_current / UNIT,
+        "iout_0p6_ua": np.interp(0.6, vctrl, iout) / UNIT,
+        "iout_0p9_ua": high_current / UNIT,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(*read_sweep(folder / "sweep.txt"))
+    except ValueError as error:
+        print(f"curve: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

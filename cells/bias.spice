@@ -1,0 +1,26 @@
+.subckt bias vdd vss ibias pd nbias pbias pcas pdh pdl
+
+* POWER-DOWN BUFFER
+XMinvn1 pdl pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ L = 0.5 for pA leakage at ff_hot
+XMinvp1 pdl pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the nfet for a mid-supply trip point, at L = 0.15 it would leak 48 nA at ff_hot
+XMinvn2 pdh pdl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the first stage
+XMinvp2 pdh pdl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the first stage
+
+* REFERENCE
+* The input is opened in series, because a shunt would keep the reference flowing from vdd.
+XMsw ibias pdl nbias vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series switch, 5 mV drop at 1 uA and ss_cold
+XMref nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ nbias unit, gm/ID 16 at L = 8 (gmid_nfet_01v8_tt)
+XMnoff nbias pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ power-down clamp
+
+* PBIAS
+XMnp pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one nbias unit, 1 uA
+XMp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ pbias unit, gm/ID 11 at L = 8 (gmid_pfet_01v8_tt)
+XMpoff pbias pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ power-down clamp
+
+* PCAS
+* The long diode runs deeper in inversion than the 24/1 collector cascode, so the
+* collector's inner node sits 0.25 to 0.3 V below vdd at 1 to 4 uA on every corner.
+XMnc pcas nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half an nbias unit, 0.43 to 0.5 uA
+XMc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ L = 12 leaves 0.04 V of Vds - Vdsat on a collector unit at Io1 = 8 uA
+XMcoff pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ power-down clamp
+.ends

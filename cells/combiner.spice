@@ -1,0 +1,70 @@
+.subckt combiner vdd vss io1g1 fb2 iout pbias nbias pcas pdh pdl
+
+* PMOS COPY OF SQUARER-1 IO1
+XMcp1 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit, eight make 2 Io1
+XMcp2 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp3 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp4 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp5 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp6 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp7 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp8 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMpc sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=48 L=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ twice the collector cascode, so pin matches its inner node
+
+* NMOS COPY OF SQUARER-2 IO2
+XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit, four make Io2
+XMsk2 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMsk3 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMsk4 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMnc1 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit, sixteen for Io2, gm/ID 21 at L = 1 (gmid_nfet_01v8_lvt_tt), lvt so its bias fits under vdd at ss_cold
+XMnc2 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc3 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc4 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc5 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc6 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc7 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc8 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc9 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc10 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc11 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc12 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc13 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc14 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc15 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+XMnc16 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
+
+* SINK CASCODE BIAS
+* The stack runs on Io2/16 taken from fb2, so each of its parts sits at the density of
+* the devices it copies and nin follows fb2 over the whole control range. A fixed bias
+* would leave nin up to 0.1 V off fb2, or 0.5% of Io2. Four units in series make each
+* quarter device, because a 1.25 um wide one carries 20% less than its share.
+XMbx1 ptrk fb2 tx1 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit, four in series take Io2/16
+XMbx2 tx1 fb2 tx2 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMbx3 tx2 fb2 tx3 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMbx4 tx3 fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMbpd ptrk ptrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ turns Io2/16 around, density of a pbias unit
+XMbpc ncas ptrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as its diode, 0.16 V of Vds - Vdsat at ss_cold
+XMbc ncas ncas nrep vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one cascode unit at Io2/16
+XMbd1 nrep nrep td1 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit, four in series sit at the fb2 voltage
+XMbd2 td1 nrep td2 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMbd3 td2 nrep td3 vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+
+* OUTPUT
+* The sum node is folded onto iout through a common-gate pfet, because at 0.3 V control
+* the load holds iout near 0.5 V, below fb2, where no cascode could keep the sinks at fb2.
+* Its gate is pdh, so it is at vss in operation and opens the output in power-down.
+XMo iout pdh sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
+
+* POWER-DOWN CLAMPS
+XMoffp io1g1 pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy gates to vdd
+XMoffc pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy cascode to vdd
+XMofft ptrk pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias mirror to vdd
+XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink gates to vss
+XMoffb ncas pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink cascode to vss
+
+* WIRE LOAD
+Cwsum sum vss 5f $ wire estimate
+Cwpin pin vss 5f $ wire estimate, across the eight copy units
+Cwnin nin vss 3f $ wire estimate
+.ends

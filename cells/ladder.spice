@@ -1,0 +1,199 @@
+.subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin
+
+* REPLICA OF THE PAIR UNIT
+* The replica tap is held at Vgs(unit at 0.5 uA) - Vgs(four units at 50 nA), so every tap
+* follows sqrt(IB/K) of the pairs. The copy runs at a fixed current in a flipped follower,
+* because with its current set by the resistor alone the taps moved 4 to 7% against the
+* pairs with the sheet resistance and temperature.
+XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half a pbias unit, 0.5 uA into the diode
+XMdiode_upper replica_gate replica_gate diode_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, upper half, gm/ID 11 at L = 20 (gmid_nfet_01v8_tt)
+XMdiode_lower diode_mid replica_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, lower half
+XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, 12 nA for gm/ID 23 at L = 20 (gmid_nfet_01v8_tt)
+XMcopy0_lower copy_mid0 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy1_upper shunt_gate replica_gate copy_mid1 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
+XMcopy1_lower copy_mid1 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy2_upper shunt_gate replica_gate copy_mid2 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 3 of 4
+XMcopy2_lower copy_mid2 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy3_upper shunt_gate replica_gate copy_mid3 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 4 of 4
+XMcopy3_lower copy_mid3 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy_feed_upper shunt_gate pbias copy_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ 50 nA into the copy, width trims tap2 to 0.718 V at tt
+XMcopy_feed_lower copy_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
+XMshunt tap2 shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the string, 1 uA at Vsg 0.64 V
+XCmiller shunt_gate tap2 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 $ 0.5 pF, crossing below the pole of the replica node, string within 1% 3 us after pbias
+
+* COPY CURRENT TAKEN BACK OUT
+* The copy's 50 nA enters the string at the replica tap. A matched pbias copy turned around
+* by an NMOS mirror removes it again, so the upper taps see only the string current.
+XMreturn_feed_upper return_gate pbias return_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ same as the copy feed
+XMreturn_feed_lower return_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
+XMreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror input
+XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror output at the replica tap
+
+* STRING
+* 55 equal res_high_po units, so every tap is an exact ratio of the replica voltage.
+XR1 s1 string_foot vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ 13 kohm unit, 1 uA through the string
+XR2 s2 s1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR3 s3 s2 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR4 s4 s3 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR5 s5 s4 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR6 s6 s5 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR7 s7 s6 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR8 s8 s7 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR9 s9 s8 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR10 s10 s9 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR11 s11 s10 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR12 s12 s11 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR14 s14 s13 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR15 servo_tap s14 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.196 V at tt
+XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR17 clamp_tap s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.223 V at tt
+XR18 s18 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR20 replica s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.262 V at tt
+XR21 s21 replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR22 s22 s21 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR23 s23 s22 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR24 s24 s23 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR25 s25 s24 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR26 s26 s25 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR27 s27 s26 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR28 s28 s27 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR29 s29 s28 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR30 s30 s29 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR31 s31 s30 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR32 s32 s31 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR33 s33 s32 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR34 s34 s33 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR35 s35 s34 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR36 s36 s35 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR37 tap1 s36 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap1, 0.484 V at tt
+XR38 s38 tap1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR39 s39 s38 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR40 s40 s39 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR41 s41 s40 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR42 s42 s41 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR43 s43 s42 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR44 s44 s43 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR45 s45 s44 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR46 s46 s45 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR47 s47 s46 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR48 s48 s47 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR49 s49 s48 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR50 s50 s49 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR51 s51 s50 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR52 s52 s51 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR53 s53 s52 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR54 s54 s53 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR55 tap2 s54 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap2, 0.718 V at tt
+XMstring_sw string_foot pdl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ opens the string, under 1 mV drop at 1 uA
+
+* FOLLOWERS
+* Each pfet_01v8_lvt sits in its own n-well tied to its source. The fourth one shifts the
+* clamp tap for the low-end clamp.
+XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 32 um^2 for a 2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (L = 6 row, gmid_pfet_01v8_lvt_tt)
+XMfollow_tap1 tap1_foot tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_tap2 tap2_foot tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
+
+* FOLLOWER CURRENT SOURCES
+XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ W/L 4 for 0.09 V of Vds - Vdsat at ss_cold with vc at 1.49 V, gm/ID 17 at L = 4 (gmid_pfet_01v8_tt)
+XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
+XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ vr2 reaches 1.50 V at ss_cold and 0.3 V control
+XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
+XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+
+* LOW-END CLAMP
+* The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
+* tap it holds vc at the shifted clamp tap while feeding I_f/8. The limiters cap each follower
+* at 9/8 I_f, which is what the clamp has to supply. They sit at the edge of saturation by design.
+XMclamp_diode0 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit, own p-well, gm/ID 27 at L = 1 (gmid_nfet_01v8_lvt_tt)
+XMclamp_diode1 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode2 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode3 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode4 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode5 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode6 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp_diode7 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
+XMclamp vdd clamp_gate vc vc sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit against eight, own p-well
+XMlimit_diode0 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit, carries I_f of the clamp branch, gm/ID 23 at L = 1 and 4 (gmid_nfet_01v8_tt)
+XMlimit_diode1 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode2 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode3 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode4 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
+XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
+XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl3 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl4 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl5 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl6 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl7 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap10 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
+XMlimit_tap11 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap12 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap13 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap14 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap15 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap16 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap17 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap18 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap20 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
+XMlimit_tap21 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap22 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap23 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap24 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap25 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap26 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap27 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_tap28 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+
+* INPUT-LEVEL SERVO
+* Sense pfets on the four tails share a source with one on the servo tap, so the lowest tail
+* is held near 0.2 V. Weak inversion keeps the sum of the four dominated by the lowest.
+XMsense_tail sense_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.35 uA tail, sets the slew of sense_out
+XMsense0 sense_out t1a sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 12 at balance, L = 1 and 4 rows (gmid_pfet_01v8_lvt_tt), one n-well with the reference
+XMsense1 sense_out t1b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sense unit
+XMsense2 sense_out t2a sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sense unit
+XMsense3 sense_out t2b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sense unit
+XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reference unit
+XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
+XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
+XCservo sense_out vss sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 $ 2 pF, dominant pole of the servo loop
+XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
+XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
+XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four units against two a follower
+XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+
+* POWER-DOWN
+XMshunt_off shunt_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shunt off
+XMtap2_off tap2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ string top to vss, so shunt leakage cannot float it up
+XMclamp_off clamp_gate pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clamp off
+XMdrive_off sense_out pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drive off
+XMservo_off sout pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ follower sources off
+
+* WIRE LOAD
+Cw_sin sin vss 10f $ wire estimate, eight source units
+Cw_sout sout vss 5f $ wire estimate
+Cw_sense_out sense_out vss 3f $ wire estimate
+Cw_shunt_gate shunt_gate vss 3f $ wire estimate
+Cw_tap2 tap2 vss 5f $ wire estimate, string to follower
+Cw_tap1 tap1 vss 5f $ wire estimate, string to follower
+Cw_clamp_tap clamp_tap vss 5f $ wire estimate, string to follower
+Cw_servo_tap servo_tap vss 5f $ wire estimate, string to sense pair
+Cw_replica replica vss 3f $ wire estimate
+Cw_replica_gate replica_gate vss 3f $ wire estimate
+Cw_limit_gate limit_gate vss 8f $ wire estimate, 35 limit units
+Cw_clamp_gate clamp_gate vss 3f $ wire estimate
+Cw_clamp_source clamp_source vss 3f $ wire estimate
+Cw_sense_source sense_source vss 3f $ wire estimate
+.ends

@@ -1,0 +1,52 @@
+.subckt squarer vdd vss vin vref nbias pcas io1g fbo fb taila tailb
+
+* Every pair unit is two nfet_01v8 2/11.25 in series. K1 = 18.9 uA/V^2 needs W/L = 2/22.5,
+* and the nfet_01v8 bins end at L = 20.2.
+
+* PAIR A
+XA1U io1g vin a1_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, gm/ID near 7 at balance (L = 20 row, gmid_nfet_01v8_tt)
+XA1L a1_mid vin taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
+XA2U vdd vref a2_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3 (k = 3)
+XA2L a2_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
+XA3U vdd vref a3_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
+XA3L a3_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
+XA4U vdd vref a4_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
+XA4L a4_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
+
+* PAIR B
+XB1U io1g vref b1_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, same unit as pair A
+XB1L b1_mid vref tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
+XB2U vdd vin b2_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3
+XB2L b2_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
+XB3U vdd vin b3_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
+XB3L b3_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
+XB4U vdd vin b4_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
+XB4L b4_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
+
+* The big devices carry the unused Io2 straight to vdd. At L = 22.5 their higher drain
+* voltage moves IB' by less than 2% against a matching diode load.
+
+* TAIL SINKS
+XTA1 taila nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1 uA reference unit, Vdsat near 0.1 V under the 0.2 V tail
+XTA2 taila nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ second unit, IB_t = 2 uA
+XTB1 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1 uA reference unit
+XTB2 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ second unit, IB_t = 2 uA
+
+* CURRENT FEEDBACK
+XFD fb fb vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback diode for Io1/4
+XFA taila fb vss vss sky130_fd_pr__nfet_01v8 W=18 L=8 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 3.6x the diode, m = 0.9
+XFB tailb fb vss vss sky130_fd_pr__nfet_01v8 W=18 L=8 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 3.6x the diode, m = 0.9
+
+* IO1 COLLECTOR
+* lvt units keep io1g about 0.6 V below vdd. Regular pfet_01v8 units (Vth near 1 V) put it
+* 1.1 V below and push the small devices into triode beyond |Vin| of 0.3 V.
+XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit, Vth 0.43 V at L = 4 (gmid_pfet_01v8_lvt_tt)
+XP2 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
+XP3 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
+XP4 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
+XPC io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ wide-swing cascode, gm/ID near 15 at 8 uA (gmid_pfet_01v8_tt, L = 1)
+
+* IO1/4 COPY
+XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one collector unit
+XQC fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ quarter cascode, same drain voltage as the collector unit
+.ends

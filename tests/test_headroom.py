@@ -1,0 +1,87 @@
+import pytest
+
+import headroom
+
+NETLIST = """
+.subckt leaf a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+XMsw1 b a vss vss sky130_fd_pr__nfet_01v8
++ W=1 L=0.15
+.ends
+.subckt top a b vss
+* comment line
+x1 a b vss leaf
+XM2 a a vss vss sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ; trailing comment
+XM3U a b mid vss sky130_fd_pr__nfet_01v8 W=2 L=10
+XM3L mid b vss vss sky130_fd_pr__nfet_01v8 W=2 L=10
+XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+"""
+
+
+def test_walks_the_hierarchy():
+    listing = list(headroom.devices(headroom.subcircuits(NETLIST), "top", "xdut"))
+    assert listing == [
+        ("xdut.x1.xm1", "sky130_fd_pr__nfet_01v8"),
+        ("xdut.x1.xmsw1", "sky130_fd_pr__nfet_01v8"),
+        ("xdut.xm2", "sky130_fd_pr__pfet_01v8_lvt"),
+        ("xdut.xm3u", "sky130_fd_pr__nfet_01v8"),
+    ]
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(ValueError):
+        list(headroom.devices(headroom.subcircuits(NETLIST.replace(" leaf\n", " missing\n")), "top", "xdut"))
+
+
+def test_deck_names_every_device():
+    listing = [("xdut.xm2", "sky130_fd_pr__pfet_01v8_lvt")]
+    text = headroom.deck("header.spice", "cells.spice", listing)
+    assert "@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in text
+
+
+def output(rows):
+    return "\n".join(f"device {path} {vds} {vdsat} {current}" for path, vds, vdsat, current in rows)
+
+
+LISTING = [("xdut.x1.xm1", "n"), ("xdut.xm2", "p"), ("xdut.x1.xmsw1", "n")]
+
+
+def test_pmos_margin_uses_magnitudes():
+    values = headroom.margins(output([("xdut.x1.xm1", 0.5, 0.1, 1e-6), ("xdut.xm2", -0.3, -0.12, -2e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]), LISTING)
+    assert values["xdut.xm2"][0] == pytest.approx(0.18)
+    assert values["xdut.x1.xm1"][0] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.2, 0.5, "xdut.x1.xm1"), (0.5, 0.2, "xdut.xm2")])
+def test_takes_the_least_margin_in_either_order(first, second, expected):
+    rows = [("xdut.x1.xm1", first + 0.1, 0.1, 1e-6), ("xdut.xm2", -(second + 0.1), -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
+    path, margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    assert path == expected
+    assert margin == pytest.approx(0.2)
+
+
+def test_switches_and_off_devices_are_not_judged():
+    rows = [("xdut.x1.xm1", 0.05, 0.1, 1e-12), ("xdut.xm2", -0.4, -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
+    path, margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    assert path == "xdut.xm2"
+
+
+def test_negative_margin_is_reported():
+    rows = [("xdut.x1.xm1", 0.05, 0.15, 1e-6), ("xdut.xm2", -0.4, -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
+    assert headroom.worst(headroom.margins(output(rows), LISTING))[1] == pytest.approx(-0.1)
+
+
+def test_missing_device_fails():
+    with pytest.raises(ValueError):
+        headroom.margins(output([("xdut.x1.xm1", 0.5, 0.1, 1e-6)]), LISTING)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ValueError):
+        headroom.margins("device xdut.xm2 -0.3 nan?? 1e-6 extra\n", LISTING)
+
+
+def test_main_fails_without_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert headroom.main() == 1

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+import settle
+
+TIME = np.linspace(0, 40e-6, 4001)
+
+
+def approach(target, tau, sign=-1, start=1.0):
+    after = np.clip(TIME - settle.EDGE_S, 0, None)
+    return target * (1 + sign * start * np.exp(-after / tau))
+
+
+def test_first_order_settling_known_answer():
+    tau = 2e-6
+    value = approach(2e-6, tau)
+    value[TIME < settle.EDGE_S] = 1e-12
+    # 20 log10(1 - e^-x) = -0.5 dB at x = ln(1 / (1 - 10^(-0.5/20)))
+    expected = tau * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert settle.settle_time(TIME, value, 2e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_from_above():
+    tau = 1e-6
+    value = approach(1e-6, tau, sign=+1)
+    expected = tau * np.log(1 / (10 ** (0.5 / 20) - 1))
+    assert settle.settle_time(TIME, value, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_never_settles():
+    value = approach(1e-6, 1e-6) * 0.5
+    assert settle.settle_time(TIME, value, 1e-6) is None
+
+
+def test_diode_table_maps_voltage_to_current():
+    current = np.array([1e-7, 1e-6, 2e-6])
+    voltage = np.array([0.4, 0.5, 0.55])
+    assert settle.diode_current(0.5, voltage, current) == pytest.approx(1e-6)
+    with pytest.raises(ValueError):
+        settle.diode_current(0.5, voltage[::-1], current)
+
+
+def write(path, *columns):
+    scale = columns[0]
+    np.savetxt(path, np.column_stack([item for column in columns[1:] for item in (scale, column)]))
+
+
+def make_run(folder, slow_signal):
+    current = np.linspace(0.02e-6, 4e-6, 200)
+    voltage = 0.3 + 0.1 * np.log(current / 1e-8)
+    write(folder / "replica.txt", current, voltage)
+    target_voltage = 0.3 + 0.1 * np.log(0.5e-6 / 1e-8)
+    taus = {"iout": 1e-6, "io1_sq1": 1e-6, "io1_sq2": 1e-6}
+    taus[slow_signal] = 3e-6
+    for level in settle.LEVELS:
+        write(folder / f"operating_{level}.txt", np.zeros(1), np.array([2e-6]), np.array([target_voltage]), np.array([target_voltage]))
+        iout = approach(2e-6, taus["iout"], start=0.999)
+        fb = [0.3 + 0.1 * np.log(approach(0.5e-6, taus[name], start=0.999) / 1e-8) for name in ("io1_sq1", "io1_sq2")]
+        write(folder / f"wake_{level}.txt", TIME, iout, *fb)
+
+
+@pytest.mark.parametrize("slow", ["io1_sq1", "io1_sq2", "iout"])
+def test_wake_takes_the_slowest_signal(tmp_path, slow):
+    make_run(tmp_path, slow)
+    times = settle.wake(tmp_path)
+    worst = max(times, key=times.get)
+    assert worst.startswith(slow)
+    expected = 3e-6 * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert max(times.values()) == pytest.approx(expected, rel=0.02)
+
+
+def test_missing_run_fails(tmp_path):
+    make_run(tmp_path, "iout")
+    (tmp_path / "wake_0.9.txt").unlink()
+    with pytest.raises(ValueError):
+        settle.wake(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    make_run(tmp_path, "iout")
+    (tmp_path / "wake_0.3.txt").write_text("time value\nnan nan\n")
+    with pytest.raises(ValueError):
+        settle.wake(tmp_path)
