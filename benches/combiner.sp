@@ -1,27 +1,23 @@
 combiner copy ratios and output over the converter's operating points
 
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
+.include benches/fixture.spice
 
-* REFERENCE INPUT
-* The diode branch runs from its own supply, so only the mirror output counts on vdd.
-Iref iref_d 0 1u
-XMrd iref_d iref_d vref vref sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMro ibias iref_d vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Vdd vdd 0 {vdd}
+xref vdd ibias reference
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 
 Xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
 
 * SQUARER-1 COLLECTOR
-XMu1 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMu2 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMu3 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMu4 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMu1 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMu2 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMu3 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMu4 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XMuc io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * SQUARER-2 FEEDBACK DIODE
-XMfb fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMfb fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58
 
 * OPERATING POINTS
 * s = 0 is vctrl = 0.3 V (Io1 2.24 uA, Io2 4.06 uA) and s = 1 is vctrl = 0.9 V
@@ -35,7 +31,7 @@ Xcomb vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
 
 * LOAD
 Vout iout load 0
-XMload load load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload load 0 load
 
 .control
 save v(s) v(iout) v(xcomb.sum) v(xcomb.nin) v(fb2) v(xcomb.pin) v(in1) i(vout)

@@ -10,7 +10,7 @@ xbench vdd drive pdrive iout converter
 Vsense iout sense 0
 xload sense 0 load
 
-.dc Vdrive 0 {vdd} 0.005
+.dc Vdrive 0 {vdd} 0.01
 
 .control
 run

@@ -13,7 +13,7 @@ xload sense 0 load
 
 * replica of the squarers' feedback diode, to read Io1/4 from its voltage
 Ireplica 0 replica 1u
-XMreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58
 
 * trapezoidal integration rings from step to step in currents read through 0 V sources
 .options method=gear

@@ -1,21 +1,21 @@
 .subckt combiner vdd vss io1g1 fb2 iout pbias nbias pcas pdh pdl
 
 * PMOS COPY OF SQUARER-1 IO1
-XMcp1 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit, eight make 2 Io1
-XMcp2 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp3 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp4 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp5 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp6 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp7 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
-XMcp8 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector unit
+XMcp1 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit, eight make 2 Io1
+XMcp2 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp3 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp4 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp5 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp6 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp7 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp8 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
 XMpc sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=48 L=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ twice the collector cascode, so pin matches its inner node
 
 * NMOS COPY OF SQUARER-2 IO2
-XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit, four make Io2
-XMsk2 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
-XMsk3 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
-XMsk4 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback-diode unit
+XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ feedback-diode unit, four make Io2
+XMsk2 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ feedback-diode unit
+XMsk3 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ feedback-diode unit
+XMsk4 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ feedback-diode unit
 XMnc1 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit, sixteen for Io2, gm/ID 21 at L = 1 (gmid_nfet_01v8_lvt_tt), lvt so its bias fits under vdd at ss_cold
 XMnc2 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
 XMnc3 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
@@ -57,7 +57,6 @@ XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 
 XMo iout pdh sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
 
 * POWER-DOWN CLAMPS
-XMoffp io1g1 pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy gates to vdd
 XMoffc pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy cascode to vdd
 XMofft ptrk pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias mirror to vdd
 XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink gates to vss

@@ -119,41 +119,41 @@ XMclamp_diode5 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfe
 XMclamp_diode6 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
 XMclamp_diode7 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
 XMclamp vdd clamp_gate vc vc sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit against eight, own p-well
-XMlimit_diode0 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit, carries I_f of the clamp branch, gm/ID 23 at L = 1 and 4 (gmid_nfet_01v8_tt)
-XMlimit_diode1 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode2 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode3 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode4 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit diode unit
-XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
-XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl3 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl4 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl5 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl6 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl7 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap10 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
-XMlimit_tap11 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap12 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap13 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap14 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap15 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap16 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap17 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap18 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap20 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nine units against eight, small gates so limit_gate settles in 1 us at wake-up
-XMlimit_tap21 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap22 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap23 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap24 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap25 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap26 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap27 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
-XMlimit_tap28 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ limit unit
+XMlimit_diode0 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit, carries I_f of the clamp branch, gm/ID 23 at L = 4 (gmid_nfet_01v8_tt)
+XMlimit_diode1 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode2 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode3 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode4 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
+XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
+XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl3 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl4 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl5 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl6 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl7 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap10 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
+XMlimit_tap11 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap12 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap13 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap14 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap15 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap16 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap17 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap18 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap20 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
+XMlimit_tap21 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap22 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap23 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap24 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap25 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap26 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap27 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
+XMlimit_tap28 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 
 * INPUT-LEVEL SERVO
 * Sense pfets on the four tails share a source with one on the servo tap, so the lowest tail

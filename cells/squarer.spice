@@ -33,20 +33,20 @@ XTB1 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.5
 XTB2 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ second unit, IB_t = 2 uA
 
 * CURRENT FEEDBACK
-XFD fb fb vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ feedback diode for Io1/4
-XFA taila fb vss vss sky130_fd_pr__nfet_01v8 W=18 L=8 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 3.6x the diode, m = 0.9
-XFB tailb fb vss vss sky130_fd_pr__nfet_01v8 W=18 L=8 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 3.6x the diode, m = 0.9
+XFD fb fb vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ feedback diode for Io1/4, 160 um^2 because m sets IB'
+XFA taila fb vss vss sky130_fd_pr__nfet_01v8 W=36 L=16 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ 3.6x the diode, m = 0.9
+XFB tailb fb vss vss sky130_fd_pr__nfet_01v8 W=36 L=16 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ 3.6x the diode, m = 0.9
 
 * IO1 COLLECTOR
 * lvt units keep io1g about 0.6 V below vdd. Regular pfet_01v8 units (Vth near 1 V) put it
 * 1.1 V below and push the small devices into triode beyond |Vin| of 0.3 V.
-XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit, Vth 0.43 V at L = 4 (gmid_pfet_01v8_lvt_tt)
-XP2 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
-XP3 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
-XP4 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ shared collector unit
+XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit, 216 um^2 for the 1:4 and 2:1 copies, Vth near 0.43 V (gmid_pfet_01v8_lvt_tt)
+XP2 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
+XP3 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
+XP4 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
 XPC io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ wide-swing cascode, gm/ID near 15 at 8 uA (gmid_pfet_01v8_tt, L = 1)
 
 * IO1/4 COPY
-XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one collector unit
+XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ one collector unit
 XQC fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ quarter cascode, same drain voltage as the collector unit
 .ends

@@ -22,10 +22,10 @@ CORNERS = {
 
 # lengths in use by the cells, per device
 DEVICES = {
-    "nfet_01v8": (1, 4, 8, 20),
+    "nfet_01v8": (1, 4, 8, 16, 20),
     "nfet_01v8_lvt": (0.5, 1, 4),
     "pfet_01v8": (1, 4, 8, 12),
-    "pfet_01v8_lvt": (0.5, 1, 4, 6),
+    "pfet_01v8_lvt": (0.5, 1, 4, 6, 12),
 }
 
 WIDTH_UM = 4.0
