@@ -7,7 +7,7 @@ CORNER ?= tt
 # main job: the transfer curve at one corner, its figures and a plot
 sweep:
 	signoff sim signoff/legexpo.toml sweep --corner $(CORNER)
-	$(PYTHON) scripts/plot_curve.py build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt doc/curve_$(CORNER).png
+	$(PYTHON) scripts/plot_curve.py doc/curve_$(CORNER).png $(CORNER)=build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
 
 test: pytest signoff
 

@@ -7,25 +7,19 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_columns
+
 LOW, HIGH = 0.3, 0.9  # control range, V
 FLOOR, CEILING = 0.5e-6, 5e-6  # output window at the ends, A
 UNIT = 1e-6  # dB reference, A
 
 
 def read_sweep(path):
-    """Return (vctrl, iout) from ngspice wrdata columns: scale v(vctrl) scale i(Vsense)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no sweep data")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable sweep data ({error})") from None
-    if data.shape[1] != 4 or data.shape[0] < 20:
-        raise ValueError(f"{path}: expected 4 columns and 20 rows or more, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-numeric values in sweep data")
-    return data[:, 1], data[:, 3]
+    """Return (vctrl, iout) from the sweep bench's wrdata file."""
+    _, (vctrl, iout) = read_columns(path, 2)
+    if len(vctrl) < 20:
+        raise ValueError(f"{path}: only {len(vctrl)} rows")
+    return vctrl, iout
 
 
 def to_db(current):

@@ -7,24 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_columns
+
 BAND_DB = 0.5
 EDGE_S = 2e-6  # pd falls here in the bench
 LEVELS = ("0.3", "0.9")
 SIGNALS = ("iout", "io1_sq1", "io1_sq2")
-
-
-def read_columns(path, count):
-    """Values of an ngspice wrdata file, which writes a scale column before each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable ({error})") from None
-    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected {2 * count} numeric columns, got {data.shape[1]}")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def diode_current(voltage, table_voltage, table_current):

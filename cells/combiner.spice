@@ -57,6 +57,8 @@ XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 
 XMo iout pdh sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
 
 * POWER-DOWN CLAMPS
+* The copy gates on io1g1 are not clamped. The folded output already opens in power-down,
+* and a clamp to vdd left about 20 pF of collector gates to be pulled back down at wake-up.
 XMoffc pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy cascode to vdd
 XMofft ptrk pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias mirror to vdd
 XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink gates to vss
