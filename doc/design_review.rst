@@ -29,7 +29,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - sweep bench, cover_db at tt.
    * - The planted fault "m doubled to 1" is caught by nothing, since with k = 3 the loop never reaches one and the curve does not depend on m.
      - faults check
-     - The fault is m = 1.8 (feedback sinks 7.2x the diode). Loop gain rises to about 0.85.
+     - The fault is m = 1.8 (feedback sinks 7.2x the diode). Loop gain rises to 0.85 to 0.89.
      - feedback_doubled fault, expected to fail loop_gain.
    * - The combiner's copies sat 0.37 to 0.73 V of drain voltage away from the devices they copy. At 0.3 V control each 1% of copy error moves Iout by 0.9 dB.
      - binding rows
@@ -55,3 +55,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - binding row
      - The servo bench probes the loop at vctrl = 0.3, 0.6 and 0.9 V at every corner, reports the worst margin among the points where the loop regulates, and fails when no unity-gain crossing is found at 0.3 V.
      - servo bench at every corner.
+
+Results of the review runs
+--------------------------
+
+All from ``signoff run signoff/legexpo.toml`` on commit 0517a5d in a fresh clone, schematic.
+
+- One squarer, loop closed, swept to +-0.5 V (sqrange): the largest departure from IB' + c Vin^2 over |Vin| up to 0.42 V is 1.19% at tt, 1.75% at ss_cold and 0.77% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.470 V. IB' is 1.74 uA at every corner and c is 12.5, 14.1 and 10.5 uA/V^2. The project row square_law holds it at 2%.
+- Operating point at ss_cold with vctrl = 0.9 V (headroom): the least Vds - Vdsat over every conducting device of the macro, switches, the power-down buffer and the lower parts of series stacks left out, is 89 mV. The project row sat_margin holds it at 0 mV.
+- Combiner copy at 1.62 and 1.98 V into the bench load (combiner): the output is within 0.51% of 2 Io1 - Io2 over the control range at every corner and both supplies. The project row combiner_copy holds it at 1%.
+- Power-down with the reference from a PMOS mirror on vdd (pd): 36.8 nA at tt, 33.7 nA at ss_cold and 42.3 nA at ff_hot.
+- Fold-back (sweep from 0 V): the output below 0.3 V rises 1.11 dB above its 0.3 V value at tt, 2.25 dB at ss_cold and 0.90 dB at ff_hot. The clamp engages near 0.2 V, under the bottom of the parabola, so the project row foldback is not met and stands in the pending list.
+- Servo loop, probed at vctrl = 0.3, 0.6 and 0.9 V (servo): the worst margin where the loop regulates is 54.3 deg at tt, 53.3 deg at ss_cold and 60.6 deg at ff_hot. At 0.3 V the loop regulates at every corner, with a DC gain of 20 to 85.
+- Planted fault with the feedback sinks doubled (m = 1.8): the loop gain rises to 0.85 to 0.89 over the three corners and the loop_gain row fails, so the fault is caught.
+- The crossings (slow at 70 C, fast at 0 C and 1.62 V, resistor corners against transistor corners) have not been run on the whole converter yet. ``make crossings`` runs them.

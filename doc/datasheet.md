@@ -2,7 +2,7 @@
 
 legexpo is a dB-linear current source for the gain stage of an AGC loop. A control voltage of 0.3 to 0.9 V sets an output current of 0.5 to 5 uA, 20 dB, sourced into the gate of an NMOS mirror. The curve is the quadratic Iout = Imin (1 + u^2) made by two Kimura squarers with local current feedback and a combiner, Iout = 2 Io1 - Io2, with the control mapped so that it approximates an exponential over the range.
 
-Every figure on this page comes from the schematic, through `signoff run signoff/legexpo.toml` of the commit that carries this page (run RUN_NAME), unless a line says otherwise. Nothing is drawn or extracted yet.
+Every figure on this page comes from the schematic, through `signoff run signoff/legexpo.toml` of the commit that carries this page (commit 0517a5d, in a fresh clone), unless a line says otherwise. Nothing is drawn or extracted yet.
 
 ## Ports
 
@@ -25,7 +25,21 @@ Every figure on this page comes from the schematic, through `signoff run signoff
 
 ## Performance
 
-RESULTS_TABLE
+The rows of the specification, with their limits and the figures at each corner, are in the results table of the README. The figures below come from the same run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Iout at vctrl = 0.3 V (uA) | 0.429 | 0.440 | 0.453 |
+| Iout at vctrl = 0.6 V (uA) | 1.89 | 2.22 | 1.49 |
+| Iout at vctrl = 0.9 V (uA) | 5.56 | 6.37 | 4.43 |
+| Squarer IB' (uA), sqrange bench | 1.74 | 1.74 | 1.74 |
+| Squarer c (uA/V^2), sqrange bench | 12.5 | 14.1 | 10.5 |
+| Square-law edge, residual past 2% (V) | 0.445 | 0.430 | 0.470 |
+| One squarer's supply at the full-scale input (uA) | 11.9 | 12.4 | 11.1 |
+| Servo DC loop gain at vctrl = 0.3 V | 82.5 | 84.5 | 19.5 |
+| Servo unity-gain frequency at vctrl = 0.3 V (kHz) | 461 | 337 | 517 |
+
+Active power at full scale is 60.3 uW at tt, which is 33.5 uA from 1.8 V with the 1 uA reference included.
 
 ## Transfer curve
 

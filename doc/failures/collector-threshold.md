@@ -4,4 +4,4 @@ The first squarer collected Io1 in four pfet_01v8 6/4 units under a 24/1 cascode
 
 Seen on the sqrange bench (schematic): the square-law residual over |Vin| <= 0.42 V was 5.3% at tt and 4.8% at ss_cold, the fitted c fell to 6.8 uA/V^2 at ss_cold, and the two squarers together gave only 17.8 dB of span at tt.
 
-Fix: the collector units, the Io1/4 copy and the combiner's 2x copy are pfet_01v8_lvt 6/4. The cascodes stay regular pfet_01v8. The residual fell to 1.0% at tt and 1.5% at ss_cold, and the converter's span at tt came back to 22.7 dB with the taps held at their nominal voltages.
+Fix: the collector units, the Io1/4 copy and the combiner's 2x copy are pfet_01v8_lvt (now 18/12, see the note on mirror mismatch). The cascodes stay regular pfet_01v8. With the lvt units (still 6/4 then) the residual fell to 1.0% at tt and 1.5% at ss_cold, and the two squarers gave 22.7 dB of span at tt with the taps held at their nominal voltages.

@@ -1,0 +1,12 @@
+# Design failures
+
+One note for each failure met while building the converter, with its cause and fix:
+
+| Note | Block |
+|---|---|
+| [collector-threshold](collector-threshold.md) | squarer |
+| [pair-length-bin](pair-length-bin.md) | squarer |
+| [combiner-sink-drain](combiner-sink-drain.md) | combiner |
+| [pcas-level](pcas-level.md) | bias |
+| [mirror-mismatch](mirror-mismatch.md) | squarer, combiner |
+| [wake-collector-gates](wake-collector-gates.md) | combiner |
