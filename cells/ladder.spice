@@ -92,8 +92,8 @@ XMstring_sw string_foot pdl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad
 * Each pfet_01v8_lvt sits in its own n-well tied to its source. The fourth one shifts the
 * clamp tap for the low-end clamp.
 XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 32 um^2 for a 2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (L = 6 row, gmid_pfet_01v8_lvt_tt)
-XMfollow_tap1 tap1_foot tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
-XMfollow_tap2 tap2_foot tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_tap1 vss tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
 XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
 
 * FOLLOWER CURRENT SOURCES
@@ -108,8 +108,11 @@ XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 a
 
 * LOW-END CLAMP
 * The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
-* tap it holds vc at the shifted clamp tap while feeding I_f/8. The limiters cap each follower
-* at 9/8 I_f, which is what the clamp has to supply. They sit at the edge of saturation by design.
+* tap it holds vc at the shifted clamp tap while feeding I_f/8. The limiter caps the control
+* follower at 9/8 I_f, which is what the clamp has to supply, and sits at the edge of
+* saturation by design. The tap followers drain straight to vss: their 70 mV lower drain
+* moves the shift by under 0.1 mV, and a limiter there held vr1 and vr2 up for 10 us after
+* the servo's wake-up overshoot.
 XMclamp_diode0 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit, own p-well, gm/ID 27 at L = 1 (gmid_nfet_01v8_lvt_tt)
 XMclamp_diode1 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
 XMclamp_diode2 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit
@@ -136,24 +139,6 @@ XMlimit_ctrl5 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.
 XMlimit_ctrl6 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 XMlimit_ctrl7 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap10 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
-XMlimit_tap11 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap12 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap13 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap14 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap15 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap16 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap17 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap18 tap1_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap20 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
-XMlimit_tap21 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap22 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap23 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap24 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap25 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap26 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap27 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
-XMlimit_tap28 tap2_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 
 * INPUT-LEVEL SERVO
 * Sense pfets on the four tails share a source with one on the servo tap, so the lowest tail
@@ -192,7 +177,7 @@ Cw_clamp_tap clamp_tap vss 5f $ wire estimate, string to follower
 Cw_servo_tap servo_tap vss 5f $ wire estimate, string to sense pair
 Cw_replica replica vss 3f $ wire estimate
 Cw_replica_gate replica_gate vss 3f $ wire estimate
-Cw_limit_gate limit_gate vss 8f $ wire estimate, 35 limit units
+Cw_limit_gate limit_gate vss 5f $ wire estimate, 17 limit units
 Cw_clamp_gate clamp_gate vss 3f $ wire estimate
 Cw_clamp_source clamp_source vss 3f $ wire estimate
 Cw_sense_source sense_source vss 3f $ wire estimate
