@@ -22,7 +22,7 @@ def subcircuits(text):
     """Map each subcircuit name to its instance lines as (name, nodes, model)."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        line = re.split(r";|\s\$", raw)[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.lstrip().startswith("*"):

@@ -12,7 +12,7 @@ XMsw1 b a vss vss sky130_fd_pr__nfet_01v8
 * comment line
 x1 a b vss leaf
 XM2 a a vss vss sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ; trailing comment
-XM3U a b mid vss sky130_fd_pr__nfet_01v8 W=2 L=10
+XM3U a b mid vss sky130_fd_pr__nfet_01v8 W=2 L=10 $ upper half, gm/ID 7 (table x)
 XM3L mid b vss vss sky130_fd_pr__nfet_01v8 W=2 L=10
 XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends

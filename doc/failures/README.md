@@ -10,3 +10,7 @@ One note for each failure met while building the converter, with its cause and f
 | [pcas-level](pcas-level.md) | bias |
 | [mirror-mismatch](mirror-mismatch.md) | squarer, combiner |
 | [wake-collector-gates](wake-collector-gates.md) | combiner |
+| [ladder-replica-tracking](ladder-replica-tracking.md) | ladder |
+| [ladder-servo-sense](ladder-servo-sense.md) | ladder |
+| [ladder-follower-headroom](ladder-follower-headroom.md) | ladder |
+| [ladder-wake](ladder-wake.md) | ladder |
