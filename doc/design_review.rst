@@ -59,13 +59,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 Results of the review runs
 --------------------------
 
-All from ``signoff run signoff/legexpo.toml`` on commit 0517a5d in a fresh clone, schematic.
+All from ``signoff run signoff/legexpo.toml`` on commit 0474a35 in a fresh clone, schematic.
 
 - One squarer, loop closed, swept to +-0.5 V (sqrange): the largest departure from IB' + c Vin^2 over |Vin| up to 0.42 V is 1.19% at tt, 1.75% at ss_cold and 0.77% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.470 V. IB' is 1.74 uA at every corner and c is 12.5, 14.1 and 10.5 uA/V^2. The project row square_law holds it at 2%.
-- Operating point at ss_cold with vctrl = 0.9 V (headroom): the least Vds - Vdsat over every conducting device of the macro, switches, the power-down buffer and the lower parts of series stacks left out, is 89 mV. The project row sat_margin holds it at 0 mV.
+- Operating point at ss_cold with vctrl = 0.9 V (headroom): the least Vds - Vdsat over every conducting device of the macro, switches, the power-down buffer and the lower parts of series stacks left out, is -68 mV, in the control follower's extra 0.1 uA sink, which runs in triode. Every squarer device keeps at least 89 mV (a feedback sink). The project row sat_margin is therefore not met and stands in the pending list.
 - Combiner copy at 1.62 and 1.98 V into the bench load (combiner): the output is within 0.51% of 2 Io1 - Io2 over the control range at every corner and both supplies. The project row combiner_copy holds it at 1%.
-- Power-down with the reference from a PMOS mirror on vdd (pd): 36.8 nA at tt, 33.7 nA at ss_cold and 42.3 nA at ff_hot.
-- Fold-back (sweep from 0 V): the output below 0.3 V rises 1.11 dB above its 0.3 V value at tt, 2.25 dB at ss_cold and 0.90 dB at ff_hot. The clamp engages near 0.2 V, under the bottom of the parabola, so the project row foldback is not met and stands in the pending list.
+- Power-down with the reference from a PMOS mirror on vdd (pd): 36.8 nA at tt, 33.8 nA at ss_cold and 42.4 nA at ff_hot.
+- Fold-back (sweep from 0 V): the output below 0.3 V rises 1.64 dB above its 0.3 V value at tt, 3.78 dB at ss_cold and 1.26 dB at ff_hot. The converter's minimum sits near 0.29 to 0.3 V, above the clamp level near 0.22 V, so the project row foldback is not met and stands in the pending list.
 - Servo loop, probed at vctrl = 0.3, 0.6 and 0.9 V (servo): the worst margin where the loop regulates is 54.3 deg at tt, 53.3 deg at ss_cold and 60.6 deg at ff_hot. At 0.3 V the loop regulates at every corner, with a DC gain of 20 to 85.
 - Planted fault with the feedback sinks doubled (m = 1.8): the loop gain rises to 0.85 to 0.89 over the three corners and the loop_gain row fails, so the fault is caught.
 - The crossings (slow at 70 C, fast at 0 C and 1.62 V, resistor corners against transistor corners) have not been run on the whole converter yet. ``make crossings`` runs them.

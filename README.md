@@ -17,29 +17,29 @@ Two Kimura squarers (cross-coupled unbalanced NMOS pairs, k = 3) each return 0.9
 
 ## Results
 
-The figures below come from `signoff run signoff/legexpo.toml` on commit 0517a5d in a fresh clone (spec/table.md and spec/values.csv of that run). Every one is from the schematic: nothing is drawn or extracted yet. Circuits and benches have not changed since that commit.
+The figures below come from `signoff run signoff/legexpo.toml` on commit 0474a35 in a fresh clone (spec/table.md and spec/values.csv of that run). Every one is from the schematic: nothing is drawn or extracted yet. Circuits and benches have not changed since that commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Span over 0.3 to 0.9 V | at least 20 dB | 22.24 | 23.21 | 19.81 | missed at ff_hot, pending |
-| Least slope (monotonic) | at least 0 dB/V | 15.4 | 20.6 | 1.37 | met |
-| Deviation from the best-fit dB line | at most 2 dB | 1.55 | 1.89 | 1.00 | met |
+| Span over 0.3 to 0.9 V | at least 20 dB | 22.25 | 23.22 | 19.82 | missed at ff_hot, pending |
+| Least slope (monotonic) | at least 0 dB/V | 15.5 | 20.7 | 1.44 | met |
+| Deviation from the best-fit dB line | at most 2 dB | 1.55 | 1.89 | 0.99 | met |
 | Cover of 0.5 and 5 uA at the ends, typical | at least 0 dB | 0.92 | | | met |
 | Cover, every corner | at least -3 dB | 0.92 | 1.11 | -1.05 | met |
 | Active power at 0.9 V | at most 72 uW | 60.3 | | | met |
-| Power-down supply current | at most 200 nA | 36.8 | 33.7 | 42.3 | met |
-| Wake-up to 0.5 dB | at most 20 us | 16.8 | 25.3 | 14.0 | missed at ss_cold, pending |
-| Mid-range sigma, 30 samples | at most 0.4 dB | 0.32 | | | met |
+| Power-down supply current | at most 200 nA | 36.8 | 33.8 | 42.4 | met |
+| Wake-up to 0.5 dB | at most 20 us | 16.0 | 19.0 | 14.0 | met |
+| Mid-range sigma, 30 samples | at most 0.4 dB | 0.35 | | | met |
 | Squarer loop gain | at most 0.7 | 0.442 | 0.444 | 0.440 | met |
 | Squarer loop gain, 30 samples | at most 0.7 | 0.448 (worst) | | | met |
 | Servo phase margin | at least 45 deg | 54.3 | 53.3 | 60.6 | met |
 | Model against transistors | at most 0.5 dB | | | | model not built, pending |
-| Fold-back below 0.3 V (project row) | at most 0 dB | 1.11 | 2.25 | 0.90 | missed, pending |
-| Saturation margin at 0.9 V (project row) | at least 0 mV | | 89.3 | | met |
+| Fold-back below 0.3 V (project row) | at most 0 dB | 1.64 | 3.78 | 1.26 | missed, pending |
+| Saturation margin at 0.9 V (project row) | at least 0 mV | | -68.3 | | missed, pending |
 | Square-law residual of one squarer (project row) | at most 2 % | 1.19 | 1.75 | 0.77 | met |
 | Combiner output error at 1.62 and 1.98 V (project row) | at most 1 % | 0.40 | 0.41 | 0.51 | met |
-| Deviation within 1 dB (stretch) | at most 1 dB | 1.55 | 1.89 | 1.00 | missed |
-| Span of 24 dB (stretch) | at least 24 dB | 22.24 | 23.21 | 19.81 | missed |
+| Deviation within 1 dB (stretch) | at most 1 dB | 1.55 | 1.89 | 0.99 | missed |
+| Span of 24 dB (stretch) | at least 24 dB | 22.25 | 23.22 | 19.82 | missed |
 
 ![Iout against vctrl at the three corners, schematic, same run](doc/curve.png)
 

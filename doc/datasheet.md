@@ -2,7 +2,7 @@
 
 legexpo is a dB-linear current source for the gain stage of an AGC loop. A control voltage of 0.3 to 0.9 V sets an output current of 0.5 to 5 uA, 20 dB, sourced into the gate of an NMOS mirror. The curve is the quadratic Iout = Imin (1 + u^2) made by two Kimura squarers with local current feedback and a combiner, Iout = 2 Io1 - Io2, with the control mapped so that it approximates an exponential over the range.
 
-Every figure on this page comes from the schematic, through `signoff run signoff/legexpo.toml` of the commit that carries this page (commit 0517a5d, in a fresh clone), unless a line says otherwise. Nothing is drawn or extracted yet.
+Every figure on this page comes from the schematic, through `signoff run signoff/legexpo.toml` of the commit that carries this page (commit 0474a35, in a fresh clone), unless a line says otherwise. Nothing is drawn or extracted yet.
 
 ## Ports
 

@@ -15,4 +15,4 @@ Scaling one group at a time, with its W/L kept, showed where it came from (ideal
 
 The lvt units run at a few hundred nA each in moderate inversion, so their threshold mismatch moves the 1:4 copy that sets m, and the 2:1 copy into the combiner, by a few percent.
 
-Fix: collector units and copies are pfet_01v8_lvt 18/12, the feedback diode and the combiner's sinks nfet_01v8 10/16, and the feedback sinks 36/16. The mid bench on the whole converter then gave 0.32 dB.
+Fix: collector units and copies are pfet_01v8_lvt 18/12, the feedback diode and the combiner's sinks nfet_01v8 10/16, and the feedback sinks 36/16. The mid bench on the whole converter then gave 0.32 dB, and 0.35 dB with the ladder as it stands at commit 0474a35.
