@@ -40,7 +40,7 @@ XFB tailb fb vss vss sky130_fd_pr__nfet_01v8 W=36 L=16 as=10.44 ad=10.44 ps=72.5
 * IO1 COLLECTOR
 * lvt units keep io1g about 0.6 V below vdd. Regular pfet_01v8 units (Vth near 1 V) put it
 * 1.1 V below and push the small devices into triode beyond |Vin| of 0.3 V.
-XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit, 216 um^2 for the 1:4 and 2:1 copies, Vth near 0.43 V (gmid_pfet_01v8_lvt_tt)
+XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit, 216 um^2 for the 1:4 and 2:1 copies, Vth near 0.45 V at L = 12 (gmid_pfet_01v8_lvt_tt)
 XP2 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
 XP3 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
 XP4 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
