@@ -14,10 +14,17 @@ XMu1 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=
 XMu2 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XMu3 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XMu4 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XMuc io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMuc1 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMuc2 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMuc3 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMuc4 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * SQUARER-2 FEEDBACK DIODE
-XMfb fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=16 as=2.90 ad=2.90 ps=20.58 pd=20.58
+XMfb1 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb2 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb3 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb4 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb5 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OPERATING POINTS
 * s = 0 is vctrl = 0.3 V (Io1 2.24 uA, Io2 4.06 uA) and s = 1 is vctrl = 0.9 V

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Saturation margin of every conducting device in the macro at full-scale control, from one operating point."""
+"""Saturation margin of every conducting device in the macro at both ends of the control range,
+from one operating point at each. The core comes from $SIGNOFF_NETLIST alone, drawn or not."""
 
 import os
 import re
@@ -8,14 +9,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("cells/core.spice", "cells/legexpo.spice", "benches/fixture.spice")
+LEVELS = ("cells/legexpo.spice", "benches/fixture.spice")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 KIT = "sky130_fd_pr__"
 
 # switches and the pd buffer run in triode or off by design
 NOT_SATURATED = re.compile(r"sw|inv", re.I)
 LEAST_CURRENT = 10e-9  # A; below this a device is taken as off
-CONTROL = 0.9
+CONTROLS = (0.3, 0.9)  # V; the servo lifts the common mode most at 0.3 V, the control follower is fullest at 0.9 V
 
 
 def subcircuits(text):
@@ -74,55 +75,64 @@ def deck(header, netlist, listing):
     for index, (path, model) in enumerate(listing):
         vector = f"@m.{path}.m{model}"
         probes.append(f"let vds{index} = {vector}[vds]\nlet vdsat{index} = {vector}[vdsat]\nlet id{index} = {vector}[id]")
-        probes.append(f'echo "device {path} $&vds{index} $&vdsat{index} $&id{index}"')
+        probes.append(f'echo "device $level {path} $&vds{index} $&vdsat{index} $&id{index}"')
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    return f"""saturation margin at vctrl = {CONTROL} V
+    levels = " ".join(str(level) for level in CONTROLS)
+    return f"""saturation margin at vctrl = {levels} V
 .include {header}
 .include {netlist}
 {includes}
 Vdd vdd 0 {{vdd}}
-Vdrive drive 0 {CONTROL}
+Vdrive drive 0 {CONTROLS[0]}
 Vpd pdrive 0 0
 xbench vdd drive pdrive iout converter
 xload iout 0 load
 .control
+foreach level {levels}
+alter Vdrive dc = $level
 op
 {chr(10).join(probes)}
+end
 .endc
 .end
 """
 
 
 def margins(output, listing):
-    """Vds - Vdsat of each listed device from the echo lines, in volts, with its current."""
+    """Vds - Vdsat of each listed device at each control level from the echo lines, in volts,
+    with its current, keyed by (level, path)."""
     values = {}
     for line in output.splitlines():
         words = line.split()
         if words[:1] == ["device"]:
-            if len(words) != 5:
+            if len(words) != 6:
                 raise ValueError(f"unparsed device line: {line}")
             try:
-                vds, vdsat, current = (float(word) for word in words[2:])
+                level = float(words[1])
+                vds, vdsat, current = (float(word) for word in words[3:])
             except ValueError:
                 raise ValueError(f"unparsed device line: {line}") from None
-            values[words[1]] = (abs(vds) - abs(vdsat), abs(current))
-    missing = [path for path, _ in listing if path not in values]
+            values[(level, words[2])] = (abs(vds) - abs(vdsat), abs(current))
+    missing = [(level, path) for level in CONTROLS for path, _ in listing if (level, path) not in values]
     if missing:
-        raise ValueError(f"no operating point for {len(missing)} devices, first {missing[0]}")
+        raise ValueError(f"no operating point for {len(missing)} devices, first {missing[0][1]} at {missing[0][0]} V")
     return values
 
 
-def worst(values):
-    """The least margin among devices that conduct and must be saturated."""
+def worst(values, level=None):
+    """The least margin, as ((level, path), margin), among devices that conduct and must be
+    saturated, at one control level or at all."""
     judged = {
-        path: margin
-        for path, (margin, current) in values.items()
-        if current >= LEAST_CURRENT and not NOT_SATURATED.search(path.rsplit(".", 1)[-1])
+        key: margin
+        for key, (margin, current) in values.items()
+        if (level is None or key[0] == level)
+        and current >= LEAST_CURRENT
+        and not NOT_SATURATED.search(key[1].rsplit(".", 1)[-1])
     }
     if not judged:
         raise ValueError("no device to judge")
-    path = min(judged, key=judged.get)
-    return path, judged[path]
+    key = min(judged, key=judged.get)
+    return key, judged[key]
 
 
 def main():
@@ -137,11 +147,15 @@ def main():
         (folder / "headroom.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise ValueError(f"ngspice exited with {run.returncode}")
-        path, margin = worst(margins(run.stdout, listing))
+        values = margins(run.stdout, listing)
+        least = [worst(values, level) for level in CONTROLS]
+        (level, path), margin = worst(values)
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
-    print(f"least margin in {path}")
+    print(f"least margin in {path} at vctrl = {level} V")
+    for ((at, _), each), name in zip(least, ("low", "high")):
+        print(f"sat_margin_{name}_mv = {each * 1e3:.1f}")
     print(f"sat_margin_mv = {margin * 1e3:.1f}")
     return 0
 

@@ -9,7 +9,7 @@ Vpd pd 0 0
 Rdrive drive vctrl 10k
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
 xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin ladder
-xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb2 t1a t1b t2a t2b core
+xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b core
 xcombiner vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
 xload iout 0 load
 .ends

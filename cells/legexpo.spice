@@ -3,7 +3,7 @@
 * BLOCKS
 xbias vdd vss ibias pd nbias pbias pcas pdh pdl bias
 xladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo ladder
-xcore vdd vss vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb2 t1a t1b t2a t2b core
+xcore vdd vss vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b core $ fbo tied to fb: each squarer's current feedback closed
 xcombiner vdd vss io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
 
 * WIRE ESTIMATES BETWEEN BLOCKS

@@ -40,30 +40,59 @@ def test_deck_names_every_device():
     assert "@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in text
 
 
-def output(rows):
-    return "\n".join(f"device {path} {vds} {vdsat} {current}" for path, vds, vdsat, current in rows)
+def output(rows, levels=(0.3, 0.9)):
+    """Echo lines of the deck, the same rows at every control level unless a row names its own."""
+    lines = []
+    for level in levels:
+        for row in rows:
+            at, (path, vds, vdsat, current) = (row[0], row[1:]) if len(row) == 5 else (level, row)
+            if at == level:
+                lines.append(f"device {level} {path} {vds} {vdsat} {current}")
+    return "\n".join(lines)
 
 
 LISTING = [("xdut.x1.xm1", "n"), ("xdut.xm2", "p"), ("xdut.x1.xmsw1", "n")]
 
 
+def test_deck_runs_both_ends_of_the_control_range():
+    text = headroom.deck("header.spice", "cells.spice", [("xdut.xm2", "p")])
+    assert "foreach level 0.3 0.9" in text
+    assert 'echo "device $level xdut.xm2' in text
+
+
 def test_pmos_margin_uses_magnitudes():
     values = headroom.margins(output([("xdut.x1.xm1", 0.5, 0.1, 1e-6), ("xdut.xm2", -0.3, -0.12, -2e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]), LISTING)
-    assert values["xdut.xm2"][0] == pytest.approx(0.18)
-    assert values["xdut.x1.xm1"][0] == pytest.approx(0.4)
+    assert values[(0.9, "xdut.xm2")][0] == pytest.approx(0.18)
+    assert values[(0.3, "xdut.x1.xm1")][0] == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("first, second, expected", [(0.2, 0.5, "xdut.x1.xm1"), (0.5, 0.2, "xdut.xm2")])
 def test_takes_the_least_margin_in_either_order(first, second, expected):
     rows = [("xdut.x1.xm1", first + 0.1, 0.1, 1e-6), ("xdut.xm2", -(second + 0.1), -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
-    path, margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING))
     assert path == expected
     assert margin == pytest.approx(0.2)
 
 
+@pytest.mark.parametrize("low, high, expected", [(0.05, 0.3, 0.3), (0.3, 0.05, 0.9)])
+def test_takes_the_worse_control_level_in_either_order(low, high, expected):
+    rows = [
+        (0.3, "xdut.x1.xm1", low + 0.1, 0.1, 1e-6),
+        (0.9, "xdut.x1.xm1", high + 0.1, 0.1, 1e-6),
+        ("xdut.xm2", -0.6, -0.1, -1e-6),
+        ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6),
+    ]
+    values = headroom.margins(output(rows), LISTING)
+    (level, path), margin = headroom.worst(values)
+    assert (level, path) == (expected, "xdut.x1.xm1")
+    assert margin == pytest.approx(0.05)
+    assert headroom.worst(values, 0.3)[1] == pytest.approx(low)
+    assert headroom.worst(values, 0.9)[1] == pytest.approx(high)
+
+
 def test_switches_and_off_devices_are_not_judged():
     rows = [("xdut.x1.xm1", 0.05, 0.1, 1e-12), ("xdut.xm2", -0.4, -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
-    path, margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING))
     assert path == "xdut.xm2"
 
 
@@ -77,9 +106,15 @@ def test_missing_device_fails():
         headroom.margins(output([("xdut.x1.xm1", 0.5, 0.1, 1e-6)]), LISTING)
 
 
+def test_missing_control_level_fails():
+    rows = [("xdut.x1.xm1", 0.5, 0.1, 1e-6), ("xdut.xm2", -0.3, -0.12, -2e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
+    with pytest.raises(ValueError):
+        headroom.margins(output(rows, levels=(0.9,)), LISTING)
+
+
 def test_garbled_line_fails():
     with pytest.raises(ValueError):
-        headroom.margins("device xdut.xm2 -0.3 nan?? 1e-6 extra\n", LISTING)
+        headroom.margins("device 0.9 xdut.xm2 -0.3 nan?? 1e-6 extra\n", LISTING)
 
 
 def test_main_fails_without_environment(monkeypatch):
