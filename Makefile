@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sweep test pytest signoff tables crossings
+.PHONY: sweep test pytest signoff tables crossings layout
 
 # main job: the transfer curve at one corner, its figures and a plot
 sweep:
@@ -14,8 +14,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/core.gds
 
 tables:
 	$(PYTHON) scripts/gmid.py
