@@ -30,7 +30,7 @@ SPINE_W = 0.32
 SPINE_PITCH = 0.8
 SD_LEN = 0.5
 STRIP_GAP = 0.6
-ROW_GAP = 0.5
+ROW_GAP = 1.2               # room for a tap strip between rows
 TAP_W = 0.41
 RING_CLEARANCE = 1.5
 
@@ -51,6 +51,7 @@ class Core:
         self.cell = self.library.new_cell("core")
         self.tracks = []     # (net, y, x_min, x_max)
         self.rows = []       # (name, diffusion bounding box)
+        self.gaps = []       # centres of the gaps between rows
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
@@ -106,6 +107,7 @@ class Core:
         for net, xs in gate_xs.items():
             self.tracks.append((net, top_y[net], min(xs), max(xs)))
         self.rows.append((name, (x0, diff_y0, x1, diff_y1)))
+        self.gaps.append(row_top + ROW_GAP / 2)
         return row_top + ROW_GAP
 
     def sd_contact(self, x, y0, y1, track_y):
@@ -139,7 +141,16 @@ class Core:
             if net in PORTS:
                 self.cell.add(gdstk.Label(net, (x, snap((low + high) / 2)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
-    # TAP RINGS
+    # TAP RINGS AND STRIPS
+    # Every gap between rows holds a tap strip joined to the ring, which keeps all diffusion
+    # within the 15 um latch-up distance of a tap across the wide rows.
+    def tap_strip(self, x0, x1, y, implant):
+        self.rect(TAP, x0, y - TAP_W / 2, x1, y + TAP_W / 2)
+        self.rect(implant, x0, y - TAP_W / 2 - 0.2, x1, y + TAP_W / 2 + 0.2)
+        self.rect(LI, x0 + 0.3, y - 0.165, x1 - 0.3, y + 0.165)
+        for index in range(int((x1 - x0 - 1.0) / 0.5)):
+            self.square(LICON, x0 + 0.5 + index * 0.5, y, CUT)
+
     def ring(self, net, x0, y0, x1, y1, implant, strap_y):
         for box in ((x0, y0, x1, y0 + TAP_W), (x0, y1 - TAP_W, x1, y1),
                     (x0, y0, x0 + TAP_W, y1), (x1 - TAP_W, y0, x1, y1)):
@@ -247,6 +258,7 @@ def build(path):
     y = core.row("pairs2_high", y, inner2, 0.0, lvt=lvt_pairs)
     y = core.row("pairs1_high", y, inner1, 0.0, lvt=lvt_pairs)
     nmos_top = y
+    nmos_gaps = core.gaps[:-1]
 
     # PMOS REGION
     collectors, cascodes = pmos_rows()
@@ -255,6 +267,7 @@ def build(path):
     y = core.row("cascodes", y, cascodes, 0.0, pmos=True)
     y = core.row("collectors", y, collectors, 0.0, pmos=True, lvt=True)
     pmos_top = y
+    pmos_gaps = core.gaps[len(nmos_gaps) + 1:-1]
 
     # SPINES
     half_width = max(box[2] for _, box in core.rows) + 1.0
@@ -265,6 +278,10 @@ def build(path):
 
     core.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
     core.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
+    for y in nmos_gaps:
+        core.tap_strip(ring_left, ring_right, y, PSDM)
+    for y in pmos_gaps:
+        core.tap_strip(ring_left, ring_right, y, NSDM)
     core.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
     core.wire(spine_x)
 
