@@ -87,6 +87,7 @@ class Core:
                 if net:
                     centre = cursor + SD_LEN / 2
                     self.sd_contact(centre, y0, y1, bottom_y[net])
+                    self.square(MCON, centre, bottom_y[net], CUT)
                     sd_xs[net].append(centre)
                 cursor += SD_LEN
                 if index < len(gate_nets):
@@ -117,7 +118,6 @@ class Core:
             self.square(LICON, x, first + index * 0.34, CUT)
         top = first + (count - 1) * 0.34 + CUT / 2 + 0.08
         self.rect(LI, x - 0.165, track_y - 0.165, x + 0.165, top)
-        self.square(MCON, x, track_y, CUT)
 
     def gate_contact(self, x, track_y):
         self.square(LICON, x, track_y, CUT)
