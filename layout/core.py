@@ -223,7 +223,8 @@ def tail_row():
 
 # COLLECTOR AND CASCODE ROWS
 def pmos_rows():
-    order = [2, 1, 2, 1, "q1", "q2", 1, 2, 1, 2]
+    half = [2 if step % 2 == 0 else 1 for step in range(COLLECTOR_UNITS)] + ["q1"]
+    order = half + ["q2" if item == "q1" else item for item in reversed(half)]
     collectors, cascodes = [], []
     for item in order:
         index = item if isinstance(item, int) else int(item[1])
@@ -237,7 +238,7 @@ def pmos_rows():
 
 def check_counts():
     assert SINK_UNITS % 2 == 0 and (FEEDBACK_ROW_UNITS - DIODE_UNITS) % 2 == 0 and DIODE_UNITS <= FEEDBACK_ROW_UNITS
-    assert COLLECTOR_UNITS == 4, "the collector row order is drawn for four units and one copy"
+    assert COLLECTOR_UNITS % 2 == 0 and TAIL_UNITS % 2 == 0
 
 
 def build(path):
