@@ -30,7 +30,7 @@ SPINE_W = 0.32
 SPINE_PITCH = 0.8
 SD_LEN = 0.5
 STRIP_GAP = 0.6
-ROW_GAP = 1.2               # room for a tap strip between rows
+ROW_GAP = 1.2                # room for a tap strip between rows
 TAP_W = 0.41
 RING_CLEARANCE = 1.5
 
