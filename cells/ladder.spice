@@ -18,7 +18,10 @@ XMcopy3_upper shunt_gate replica_gate copy_mid3 replica sky130_fd_pr__nfet_01v8 
 XMcopy3_lower copy_mid3 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMcopy_feed_upper shunt_gate pbias copy_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ 50 nA into the copy, width trims tap2 to 0.718 V at tt
 XMcopy_feed_lower copy_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
-XMshunt tap2 shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the string, 1 uA at Vsg 0.64 V
+* The shunt takes its supply through a switch on pbias. Without a reference the copy carries
+* only leakage, the shunt gate floats near 1 V and the string drew 1.4 to 2.8 uA.
+XMshunt tap2 shunt_gate shunt_source vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the string, 1 uA at Vsg 0.64 V
+XMshunt_sw shunt_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W/L 8 against the pbias unit's 1, a few mV drop at the string current
 XCmiller shunt_gate tap2 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 $ 0.5 pF, crossing below the pole of the replica node, string within 1% 3 us after pbias
 
 * COPY CURRENT TAKEN BACK OUT

@@ -14,3 +14,4 @@ One note for each failure met while building the converter, with its cause and f
 | [ladder-servo-sense](ladder-servo-sense.md) | ladder |
 | [ladder-follower-headroom](ladder-follower-headroom.md) | ladder |
 | [ladder-wake](ladder-wake.md) | ladder |
+| [ladder-noref](ladder-noref.md) | ladder |
