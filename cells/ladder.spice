@@ -112,8 +112,10 @@ XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 a
 * LOW-END CLAMP
 * The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
 * tap it holds vc at the shifted clamp tap while feeding I_f/8. The limiter caps the control
-* follower at 9/8 I_f plus 0.1 uA, which is what the clamp has to supply, and sits at the
-* edge of saturation by design. The tap followers drain straight to vss: their 70 mV lower drain
+* follower at 9/8 I_f and sits at the edge of saturation by design. Its extra 0.1 uA sink
+* hangs below a diode on the follower's drain, so it only draws once the limiter holds the
+* follower (wake-up overshoot, clamp); as a plain sink it ran in triode at 0.9 V control.
+* The tap followers drain straight to vss: their 70 mV lower drain
 * moves the shift by under 0.1 mV, and a limiter there held vr1 and vr2 up for 10 us after
 * the servo's wake-up overshoot.
 XMclamp_diode0 clamp_gate clamp_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8_lvt W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp diode unit, own p-well, gm/ID 27 at L = 1 (gmid_nfet_01v8_lvt_tt)
@@ -133,7 +135,8 @@ XMlimit_diode4 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=
 XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
-XMlimit_extra ctrl_foot nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.1 uA more sink, so vc falls at 0.15 V/us after a wake-up overshoot
+XMlimit_extra_gate ctrl_foot ctrl_foot extra_mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off at the 60 mV of an unlimited follower, on once the limiter holds it
+XMlimit_extra extra_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.1 uA more sink, so vc falls at 0.15 V/us after a wake-up overshoot
 XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
 XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
