@@ -1,21 +1,21 @@
 .subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin
 
 * REPLICA OF THE PAIR UNIT
-* The replica tap is held at Vgs(unit at 0.5 uA) - Vgs(four units at 50 nA), so every tap
+* The replica tap is held at Vgs(unit at 0.125 uA) - Vgs(four units at 50 nA), so every tap
 * follows sqrt(IB/K) of the pairs. The copy runs at a fixed current in a flipped follower,
 * because with its current set by the resistor alone the taps moved 4 to 7% against the
 * pairs with the sheet resistance and temperature.
-XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half a pbias unit, 0.5 uA into the diode
-XMdiode_upper replica_gate replica_gate diode_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, upper half, gm/ID 11 at L = 20 (gmid_nfet_01v8_tt)
-XMdiode_lower diode_mid replica_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, lower half
-XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, 12 nA for gm/ID 23 at L = 20 (gmid_nfet_01v8_tt)
-XMcopy0_lower copy_mid0 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy1_upper shunt_gate replica_gate copy_mid1 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
-XMcopy1_lower copy_mid1 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy2_upper shunt_gate replica_gate copy_mid2 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 3 of 4
-XMcopy2_lower copy_mid2 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy3_upper shunt_gate replica_gate copy_mid3 replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 4 of 4
-XMcopy3_lower copy_mid3 replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ an eighth of a pbias unit: at 0.125 uA the replica's rise from 27 to 70 C is 10.7%, against 8.8% at 0.5 uA
+XMdiode_upper replica_gate replica_gate diode_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, upper half
+XMdiode_lower diode_mid replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, lower half
+XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, weak inversion at 12 nA
+XMcopy0_lower copy_mid0 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy1_upper shunt_gate replica_gate copy_mid1 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
+XMcopy1_lower copy_mid1 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy2_upper shunt_gate replica_gate copy_mid2 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 3 of 4
+XMcopy2_lower copy_mid2 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy3_upper shunt_gate replica_gate copy_mid3 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 4 of 4
+XMcopy3_lower copy_mid3 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMcopy_feed_upper shunt_gate pbias copy_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ 50 nA into the copy, width trims tap2 to 0.718 V at tt
 XMcopy_feed_lower copy_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
 * The shunt takes its supply through a switch on pbias. Without a reference the copy carries
@@ -33,7 +33,8 @@ XMreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 a
 XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror output at the replica tap
 
 * STRING
-* 55 equal res_high_po units, so every tap is an exact ratio of the replica voltage.
+* 54 equal res_high_po units, so every tap is an exact ratio of the replica voltage.
+* Vp = 2 tap1 - tap2 is 16 units and the tap separation 19, 0.205 V and 0.244 V at tt.
 XR1 s1 string_foot vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ 13 kohm unit, 1 uA through the string
 XR2 s2 s1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR3 s3 s2 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
@@ -46,15 +47,15 @@ XR9 s9 s8 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR10 s10 s9 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR11 s11 s10 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR12 s12 s11 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR14 s14 s13 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR15 servo_tap s14 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.196 V at tt
-XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR17 clamp_tap s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.223 V at tt
+XR13 servo_tap s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.167 V at tt
+XR14 replica servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.180 V at tt
+XR15 s15 replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR16 s16 s15 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR17 clamp_tap s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.218 V at tt
 XR18 s18 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR20 replica s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.262 V at tt
-XR21 s21 replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR20 s20 s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR21 s21 s20 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR22 s22 s21 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR23 s23 s22 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR24 s24 s23 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
@@ -68,10 +69,10 @@ XR31 s31 s30 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR32 s32 s31 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR33 s33 s32 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR34 s34 s33 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR35 s35 s34 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR36 s36 s35 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR37 tap1 s36 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap1, 0.484 V at tt
-XR38 s38 tap1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR35 tap1 s34 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap1, 0.449 V at tt
+XR36 s36 tap1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR37 s37 s36 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR38 s38 s37 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR39 s39 s38 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR40 s40 s39 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR41 s41 s40 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
@@ -87,8 +88,7 @@ XR50 s50 s49 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR51 s51 s50 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR52 s52 s51 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR53 s53 s52 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR54 s54 s53 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR55 tap2 s54 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap2, 0.718 V at tt
+XR54 tap2 s53 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap2, 0.693 V at tt
 XMstring_sw string_foot pdl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ opens the string, under 1 mV drop at 1 uA
 
 * FOLLOWERS
@@ -100,14 +100,14 @@ XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.
 XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
 
 * FOLLOWER CURRENT SOURCES
-XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ W/L 4 for 0.11 V of Vds - Vdsat at ss_cold with vc at 1.47 V, gm/ID 17 at L = 4 (gmid_pfet_01v8_tt)
-XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
-XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ vr2 reaches 1.50 V at ss_cold and 0.3 V control
-XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
-XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ W/L 8 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control
+XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
 
 * LOW-END CLAMP
 * The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
@@ -161,10 +161,10 @@ XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.
 XCservo sense_out vss sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 $ 2 pF, dominant pole of the servo loop
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
-XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four units against two a follower
-XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
-XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
-XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ four units against two a follower
+XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
+XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
+XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
 
 * POWER-DOWN
 XMshunt_off shunt_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shunt off

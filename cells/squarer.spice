@@ -1,27 +1,29 @@
 .subckt squarer vdd vss vin vref nbias pcas io1g fbo fb taila tailb
 
-* Every pair unit is two nfet_01v8 2/11.25 in series. K1 = 18.9 uA/V^2 needs W/L = 2/22.5,
-* and the nfet_01v8 bins end at L = 20.2.
+* Every pair unit is two nfet_01v8_lvt 2/13 in series, because the bins end at L = 20.
+* The lvt flavour takes about 0.13 V off the pairs' common mode, which the vr2 follower's
+* source needs at 1.62 V and 70 C. The 2/26 unit puts IB'/c near 0.15 V^2, so the square law
+* reaches past the largest input of both squarers.
 
 * PAIR A
-XA1U io1g vin a1_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, gm/ID near 7 at balance (L = 20 row, gmid_nfet_01v8_tt)
-XA1L a1_mid vin taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
-XA2U vdd vref a2_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3 (k = 3)
-XA2L a2_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
-XA3U vdd vref a3_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
-XA3L a3_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
-XA4U vdd vref a4_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
-XA4L a4_mid vref taila vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
+XA1U io1g vin a1_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device
+XA1L a1_mid vin taila vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
+XA2U vdd vref a2_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3 (k = 3)
+XA2L a2_mid vref taila vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
+XA3U vdd vref a3_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
+XA3L a3_mid vref taila vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
+XA4U vdd vref a4_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
+XA4L a4_mid vref taila vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
 
 * PAIR B
-XB1U io1g vref b1_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, same unit as pair A
-XB1L b1_mid vref tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
-XB2U vdd vin b2_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3
-XB2L b2_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
-XB3U vdd vin b3_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
-XB3L b3_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
-XB4U vdd vin b4_mid vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
-XB4L b4_mid vin tailb vss sky130_fd_pr__nfet_01v8 W=2 L=11.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
+XB1U io1g vref b1_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, same unit as pair A
+XB1L b1_mid vref tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small device, lower half
+XB2U vdd vin b2_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 of 3
+XB2L b2_mid vin tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 1 lower half
+XB3U vdd vin b3_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 of 3
+XB3L b3_mid vin tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 2 lower half
+XB4U vdd vin b4_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
+XB4L b4_mid vin tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
 
 * The big devices carry the unused Io2 straight to vdd. At L = 22.5 their higher drain
 * voltage moves IB' by less than 2% against a matching diode load.
