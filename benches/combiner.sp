@@ -25,6 +25,11 @@ XMfb2 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMfb3 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMfb4 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMfb5 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb6 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb7 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb8 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb9 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb10 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OPERATING POINTS
 * s = 0 is vctrl = 0.3 V (Io1 2.24 uA, Io2 4.06 uA) and s = 1 is vctrl = 0.9 V
@@ -32,7 +37,7 @@ XMfb5 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.
 * falls to 0.15 uA, and 10% beyond the high end.
 Vs s 0 0
 Bio1 io1g1 0 I = 2.24u + 1.81u*v(s)
-Bio2 vdd fb2 I = (4.06u - 1.82u*v(s))/4
+Bio2 vdd fb2 I = (4.06u - 1.82u*v(s))/2
 
 Xcomb vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("cells/legexpo.spice", "benches/fixture.spice")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 KIT = "sky130_fd_pr__"
+PORTS = ".ports"  # stands in the instance list for the subcircuit's own ports
 
 # switches and the pd buffer run in triode or off by design
 NOT_SATURATED = re.compile(r"sw|inv", re.I)
@@ -34,6 +35,7 @@ def subcircuits(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = found.setdefault(words[1].lower(), [])
+            current.append((PORTS, [word for word in words[2:] if "=" not in word], PORTS))
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword.startswith("x"):
@@ -44,30 +46,50 @@ def subcircuits(text):
     return found
 
 
-def stacked(instances):
-    """Names of the MOS that sit below another with the same gate: the lower parts of a long
-    device drawn as a series stack, which run in triode by design."""
-    tops = {(nodes[2], nodes[1]) for _, nodes, model in instances if MOS.fullmatch(model) and len(nodes) == 4}
-    return {name for name, nodes, model in instances if MOS.fullmatch(model) and len(nodes) == 4 and (nodes[0], nodes[1]) in tops}
+def stacks(instances):
+    """Pairs of MOS names that form a series stack: the same gate, joined drain to source at a
+    node that nothing else touches. Extraction may give either end of a device as its drain,
+    so the pair is found without its order."""
+    touches = {}
+    for name, nodes, model in instances:
+        for index, node in enumerate(nodes):
+            if MOS.fullmatch(model) and len(nodes) == 4 and index in (0, 2):
+                touches.setdefault(node, []).append(name)
+            else:
+                touches.setdefault(node, []).append(None)
+    gates = {name: nodes[1] for name, nodes, model in instances if MOS.fullmatch(model) and len(nodes) == 4}
+    pairs = []
+    for node, names in touches.items():
+        if len(names) == 2 and None not in names and names[0] != names[1] and gates[names[0]] == gates[names[1]]:
+            pairs.append(tuple(names))
+    return pairs
 
 
 def devices(cells, top, prefix):
-    """Hierarchical paths and models of every MOS below top, as ngspice names them,
-    leaving out the lower parts of series stacks."""
+    """Hierarchical paths and models of every MOS below top, as ngspice names them."""
     if top not in cells:
         raise ValueError(f"subcircuit {top} is not defined")
-    lower = stacked(cells[top])
     for name, _, model in cells[top]:
         path = f"{prefix}.{name}"
+        if model == PORTS:
+            continue
         if MOS.fullmatch(model):
-            if name not in lower:
-                yield path, model
+            yield path, model
         elif model.startswith(KIT):
             continue
         elif model in cells:
             yield from devices(cells, model, path)
         else:
             raise ValueError(f"{path}: unknown subcircuit {model}")
+
+
+def stacked_paths(cells, top, prefix):
+    """Series stacks below top as pairs of hierarchical paths."""
+    for first, second in stacks(cells[top]):
+        yield f"{prefix}.{first}", f"{prefix}.{second}"
+    for name, _, model in cells[top]:
+        if model in cells:
+            yield from stacked_paths(cells, model, f"{prefix}.{name}")
 
 
 def deck(header, netlist, listing):
@@ -99,8 +121,8 @@ end
 
 
 def margins(output, listing):
-    """Vds - Vdsat of each listed device at each control level from the echo lines, in volts,
-    with its current, keyed by (level, path)."""
+    """Vds - Vdsat, current and |Vds| of each listed device at each control level from the echo
+    lines, in volts and amperes, keyed by (level, path)."""
     values = {}
     for line in output.splitlines():
         words = line.split()
@@ -112,21 +134,29 @@ def margins(output, listing):
                 vds, vdsat, current = (float(word) for word in words[3:])
             except ValueError:
                 raise ValueError(f"unparsed device line: {line}") from None
-            values[(level, words[2])] = (abs(vds) - abs(vdsat), abs(current))
+            values[(level, words[2])] = (abs(vds) - abs(vdsat), abs(current), abs(vds))
     missing = [(level, path) for level in CONTROLS for path, _ in listing if (level, path) not in values]
     if missing:
         raise ValueError(f"no operating point for {len(missing)} devices, first {missing[0][1]} at {missing[0][0]} V")
     return values
 
 
-def worst(values, level=None):
+def worst(values, level=None, pairs=()):
     """The least margin, as ((level, path), margin), among devices that conduct and must be
-    saturated, at one control level or at all."""
+    saturated, at one control level or at all. Of each series stack only the part with the
+    larger Vds is judged; the other runs in triode by design."""
+    skipped = set()
+    for at in {key[0] for key in values}:
+        for first, second in pairs:
+            if (at, first) in values and (at, second) in values:
+                lower = first if values[(at, first)][2] < values[(at, second)][2] else second
+                skipped.add((at, lower))
     judged = {
-        key: margin
-        for key, (margin, current) in values.items()
+        key: value[0]
+        for key, value in values.items()
         if (level is None or key[0] == level)
-        and current >= LEAST_CURRENT
+        and key not in skipped
+        and value[1] >= LEAST_CURRENT
         and not NOT_SATURATED.search(key[1].rsplit(".", 1)[-1])
     }
     if not judged:
@@ -140,7 +170,9 @@ def main():
         header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         text = "\n".join(path.read_text() for path in [netlist] + [ROOT / level for level in LEVELS])
-        listing = list(devices(subcircuits(text), "legexpo", "xbench.xdut"))
+        cells = subcircuits(text)
+        listing = list(devices(cells, "legexpo", "xbench.xdut"))
+        pairs = list(stacked_paths(cells, "legexpo", "xbench.xdut"))
         (folder / "headroom.sp").write_text(deck(header, netlist, listing))
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -148,8 +180,8 @@ def main():
         if run.returncode != 0:
             raise ValueError(f"ngspice exited with {run.returncode}")
         values = margins(run.stdout, listing)
-        least = [worst(values, level) for level in CONTROLS]
-        (level, path), margin = worst(values)
+        least = [worst(values, level, pairs) for level in CONTROLS]
+        (level, path), margin = worst(values, pairs=pairs)
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

@@ -11,13 +11,18 @@ xbench vdd drive pdrive iout converter
 Vsense iout sense 0
 xload sense 0 load
 
-* replica of the squarers' feedback diode, to read Io1/4 from its voltage
+* replica of the squarers' feedback diode, to read Io1/2 from its voltage
 Ireplica 0 replica 1u
 XMreplica1 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica2 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica3 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica4 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica5 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica6 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica7 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica8 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica9 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica10 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * trapezoidal integration rings from step to step in currents read through 0 V sources
 .options method=gear

@@ -35,12 +35,17 @@ XTB1 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.5
 XTB2 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ second unit, IB_t = 2 uA
 
 * CURRENT FEEDBACK
-XFD1 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback diode unit 1 of 5, Io1/4 of 0.1 to 0.8 uA is gm/ID 18 to 12 (L = 16 row, gmid_nfet_01v8_tt); 2/16 is the one copy unit of the core
+XFD1 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback diode unit 1 of 10, Io1/2 in all, 0.1 to 0.8 uA a unit, gm/ID 18 to 12 (L = 16 row, gmid_nfet_01v8_tt); 2/16 is the one copy unit of the core
 XFD2 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD3 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD4 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD5 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XFA1 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail a: 18 against 5 diode units is m = 0.9 of a 4:1 collector copy
+XFD6 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD7 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD8 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD9 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD10 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFA1 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail a: 18 against 10 diode units fed Io1/2 is m = 0.9
 XFA2 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA3 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA4 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
@@ -58,7 +63,7 @@ XFA15 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 
 XFA16 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA17 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA18 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
-XFB1 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail b: 18 against 5 diode units is m = 0.9 of a 4:1 collector copy
+XFB1 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail b
 XFB2 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFB3 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFB4 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
@@ -89,7 +94,11 @@ XPC2 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.
 XPC3 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XPC4 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 
-* IO1/4 COPY
-XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ one collector unit
-XQC fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one cascode unit against four, same drain voltage as the collector units
+* IO1/2 COPY
+* Io1/2 rather than Io1/4 into the diode halves the fb gate area a unit of current must
+* charge, which took the wake-up at ss_cold from 22.5 to 16.5 us.
+XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ two collector units make Io1/2
+XQ2 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ copy unit
+XQC1 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one cascode unit a copy unit, same drain voltage as the collector
+XQC2 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 .ends

@@ -3,17 +3,18 @@ import sys
 import gdstk
 
 # UNITS
-PAIR_FLAVOUR = "nfet_01v8"   # nfet_01v8_lvt adds the lvtn layer over the pair rows
-PAIR_W, PAIR_L = 2.0, 11.25  # each half of a series pair unit
+PAIR_FLAVOUR = "nfet_01v8_lvt"  # adds the lvtn layer over the pair rows
+PAIR_W, PAIR_L = 2.0, 13.0    # each half of a series pair unit
 TAIL_W, TAIL_L = 8.0, 8.0
 TAIL_UNITS = 2               # per tail
 FEEDBACK_W, FEEDBACK_L = 2.0, 16.0
-DIODE_UNITS = 5
+DIODE_UNITS = 10
 SINK_UNITS = 18              # per tail
 COLLECTOR_W, COLLECTOR_L = 18.0, 12.0
 COLLECTOR_UNITS = 4
+COPY_UNITS = 2               # Io1/2 into the feedback diode
 CASCODE_W, CASCODE_L = 6.0, 1.0
-FEEDBACK_ROW_UNITS = 9
+FEEDBACK_ROW_UNITS = 10
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -223,8 +224,8 @@ def tail_row():
 
 # COLLECTOR AND CASCODE ROWS
 def pmos_rows():
-    half = [2 if step % 2 == 0 else 1 for step in range(COLLECTOR_UNITS)] + ["q1"]
-    order = half + ["q2" if item == "q1" else item for item in reversed(half)]
+    half = [2 if step % 2 == 0 else 1 for step in range(COLLECTOR_UNITS)] + ["q1", "q2"] * (COPY_UNITS // 2)
+    order = half + list(reversed(half))
     collectors, cascodes = [], []
     for item in order:
         index = item if isinstance(item, int) else int(item[1])
@@ -238,7 +239,7 @@ def pmos_rows():
 
 def check_counts():
     assert SINK_UNITS % 2 == 0 and (FEEDBACK_ROW_UNITS - DIODE_UNITS) % 2 == 0 and DIODE_UNITS <= FEEDBACK_ROW_UNITS
-    assert COLLECTOR_UNITS % 2 == 0 and TAIL_UNITS % 2 == 0
+    assert COLLECTOR_UNITS % 2 == 0 and COPY_UNITS % 2 == 0 and TAIL_UNITS % 2 == 0
 
 
 def build(path):

@@ -26,7 +26,32 @@ def test_walks_the_hierarchy():
         ("xdut.x1.xmsw1", "sky130_fd_pr__nfet_01v8"),
         ("xdut.xm2", "sky130_fd_pr__pfet_01v8_lvt"),
         ("xdut.xm3u", "sky130_fd_pr__nfet_01v8"),
+        ("xdut.xm3l", "sky130_fd_pr__nfet_01v8"),
     ]
+
+
+def test_finds_series_stacks_in_either_orientation():
+    cells = headroom.subcircuits(NETLIST)
+    assert list(headroom.stacked_paths(cells, "top", "xdut")) == [("xdut.xm3u", "xdut.xm3l")]
+    flipped = NETLIST.replace("XM3U a b mid vss", "XM3U mid b a vss").replace("XM3L mid b vss vss", "XM3L vss b mid vss")
+    assert list(headroom.stacked_paths(headroom.subcircuits(flipped), "top", "xdut")) == [("xdut.xm3u", "xdut.xm3l")]
+
+
+def test_a_port_is_no_stack_node():
+    netlist = ".subckt cell a mid vss\nXM1 a b mid vss sky130_fd_pr__nfet_01v8 W=1 L=1\nXM2 mid b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n"
+    assert list(headroom.stacked_paths(headroom.subcircuits(netlist), "cell", "x")) == []
+
+
+@pytest.mark.parametrize("upper_vds, lower_vds", [(0.6, 0.05), (0.05, 0.6)])
+def test_judges_the_saturated_part_of_a_stack_in_either_order(upper_vds, lower_vds):
+    listing = [("xdut.xm3u", "n"), ("xdut.xm3l", "n")]
+    rows = [("xdut.xm3u", upper_vds, 0.2, 1e-6), ("xdut.xm3l", lower_vds, 0.2, 1e-6)]
+    values = headroom.margins(output(rows), listing)
+    pairs = [("xdut.xm3u", "xdut.xm3l")]
+    (level, path), margin = headroom.worst(values, pairs=pairs)
+    assert path == ("xdut.xm3u" if upper_vds > lower_vds else "xdut.xm3l")
+    assert margin == pytest.approx(0.4)
+    assert headroom.worst(values)[1] == pytest.approx(-0.15)
 
 
 def test_unknown_subcircuit_fails():
