@@ -4,30 +4,32 @@ CORNER ?= tt
 
 .PHONY: sweep test pytest signoff tables crossings layout
 
+# Python packages, installed once from requirements.txt
+SETUP := build/requirements.done
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 # main job: the transfer curve at one corner, its figures and a plot
-sweep:
+sweep: $(SETUP) layout
 	signoff sim signoff/legexpo.toml sweep --corner $(CORNER)
 	$(PYTHON) scripts/plot_curve.py doc/curve_$(CORNER).png $(CORNER)=build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
 
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: $(SETUP) layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
 
-layout:
+layout: $(SETUP)
 	mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds/core.gds
 
 tables:
 	$(PYTHON) scripts/gmid.py
 
-# slow-hot, fast-cold and the passives against the transistors, outside CI
-CROSSINGS := ss_hot ff_cold ss_cold_reslow ff_hot_reshigh
-CROSSING_BENCHES := sweep loop sqrange combiner headroom
-crossings:
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/legexpo.toml $$bench --corner $$corner | grep -v '^Not a sign-off' || exit $$?; \
-	done; done
+# the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings.py

@@ -47,17 +47,25 @@ xload load 0 load
 
 .control
 save v(s) v(iout) v(xcomb.sum) v(xcomb.nin) v(fb2) v(xcomb.pin) v(in1) i(vout)
-+ @m.xcomb.xmpc.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc2.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc3.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc4.msky130_fd_pr__pfet_01v8[id]
++ @m.xcomb.xmpc5.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc6.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc7.msky130_fd_pr__pfet_01v8[id] @m.xcomb.xmpc8.msky130_fd_pr__pfet_01v8[id]
++ @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmsk5.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk6.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk7.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk8.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmsk9.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk10.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk11.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk12.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmsk13.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk14.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk15.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk16.msky130_fd_pr__nfet_01v8[id]
++ @m.xcomb.xmsk17.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk18.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk19.msky130_fd_pr__nfet_01v8[id] @m.xcomb.xmsk20.msky130_fd_pr__nfet_01v8[id]
 dc vs -0.05 1.1 0.05
 
 let io1 = 2.24u + 1.81u*v(s)
 let io2 = 4.06u - 1.82u*v(s)
-let icopy = abs(@m.xcomb.xmpc.msky130_fd_pr__pfet_01v8[id])
-let isink12 = @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id]
-let isink34 = @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id]
-let isink = isink12 + isink34
+* the eight cascode units carry the 2x copy and the twenty sink units carry Io2
+let icopy = abs(@m.xcomb.xmpc1.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc2.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc3.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc4.msky130_fd_pr__pfet_01v8[id])
+let icopy = icopy + abs(@m.xcomb.xmpc5.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc6.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc7.msky130_fd_pr__pfet_01v8[id] + @m.xcomb.xmpc8.msky130_fd_pr__pfet_01v8[id])
+let isink = 0
+let isink = isink + @m.xcomb.xmsk1.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk2.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk3.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk4.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk5.msky130_fd_pr__nfet_01v8[id]
+let isink = isink + @m.xcomb.xmsk6.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk7.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk8.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk9.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk10.msky130_fd_pr__nfet_01v8[id]
+let isink = isink + @m.xcomb.xmsk11.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk12.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk13.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk14.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk15.msky130_fd_pr__nfet_01v8[id]
+let isink = isink + @m.xcomb.xmsk16.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk17.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk18.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk19.msky130_fd_pr__nfet_01v8[id] + @m.xcomb.xmsk20.msky130_fd_pr__nfet_01v8[id]
 let iload = i(vout)
 let perr = abs(icopy/(2*io1) - 1)*100
 let nerr = abs(isink/io2 - 1)*100

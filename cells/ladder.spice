@@ -5,7 +5,7 @@
 * follows sqrt(IB/K) of the pairs. The copy runs at a fixed current in a flipped follower,
 * because with its current set by the resistor alone the taps moved 4 to 7% against the
 * pairs with the sheet resistance and temperature.
-XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ an eighth of a pbias unit: at 0.125 uA the replica's rise from 27 to 70 C is 10.7%, against 8.8% at 0.5 uA
+XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.04 L=8 as=0.30 ad=0.30 ps=2.66 pd=2.66 $ an eighth of a pbias unit, width trimmed so the span at ff_hot and the deviation at ss_cold share the margin; at 0.125 uA the replica rises 10.7% from 27 to 70 C, against 8.8% at 0.5 uA
 XMdiode_upper replica_gate replica_gate diode_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, upper half
 XMdiode_lower diode_mid replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, lower half
 XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, weak inversion at 12 nA
@@ -47,10 +47,10 @@ XR9 s9 s8 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR10 s10 s9 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR11 s11 s10 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR12 s12 s11 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR13 servo_tap s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.167 V at tt
-XR14 replica servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.180 V at tt
-XR15 s15 replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR16 s16 s15 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR14 replica s13 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.180 V at tt
+XR15 servo_tap replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.192 V at tt
+XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR17 clamp_tap s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.218 V at tt
 XR18 s18 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
@@ -100,14 +100,14 @@ XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.
 XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
 
 * FOLLOWER CURRENT SOURCES
-XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ W/L 8 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control
-XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
-XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
-XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
-XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
-XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
-XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
-XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ W/L 8 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control
+XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
+XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
+XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
+XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
 
 * LOW-END CLAMP
 * The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
@@ -148,6 +148,10 @@ XMlimit_ctrl7 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.
 XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 
 * INPUT-LEVEL SERVO
+* At ss_cold and high control the followers reach their floor current before the lowest tail
+* falls to its set level, so the servo rails. A follower on nbias then holds sense_out about
+* 0.1 V up, which keeps the mirror load saturated and the drive off, and the servo leaves the
+* rail sooner when the control falls.
 * Sense pfets on the four tails share a source with one on the servo tap, so the lowest tail
 * is held near 0.2 V. Weak inversion keeps the sum of the four dominated by the lowest.
 XMsense_tail sense_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.35 uA tail, sets the slew of sense_out
@@ -160,11 +164,12 @@ XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
 XCservo sense_out vss sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 $ 2 pF, dominant pole of the servo loop
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
+XMfloor_clamp vdd nbias sense_out vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds sense_out near nbias - Vth, about 0.1 V
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
-XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ four units against two a follower
-XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
-XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
-XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
+XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four units against two a follower
+XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
 
 * POWER-DOWN
 XMshunt_off shunt_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shunt off

@@ -1,0 +1,59 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import crossings  # noqa: E402
+
+OUTPUT = """sweep ss_hot: span_db=17.908, min_slope_db_per_v=13.963, foldback_db=0.7952
+sweep ss_hot temp=70: span_db=99, min_slope_db_per_v=99
+loop ss_hot: gain_max=0.44208, gain_max_1=0.43792
+loop ss_hot mismatch: gain_max=0.43613..0.45134(sigma 0.00377)
+row span, missed on the schematic: 17.908 dB (at least 20) at ss_hot
+"""
+
+
+def test_reads_the_corner_line_only():
+    found = crossings.figures(OUTPUT, "sweep", "ss_hot")
+    assert found["span_db"] == [17.908]
+    assert found["min_slope_db_per_v"] == [13.963]
+    assert crossings.figures(OUTPUT, "loop", "ss_hot")["gain_max"] == [0.44208]
+
+
+def test_range_keeps_both_ends():
+    text = "mid tt: out_db=5.9418..7.2532(sigma 0.343)\n"
+    assert crossings.figures(text, "mid", "tt")["out_db"] == [5.9418, 7.2532]
+
+
+@pytest.mark.parametrize("ends, kind, expected", [([0.2, 0.9], "max", 0.9), ([0.9, 0.2], "max", 0.9),
+                                                  ([0.2, 0.9], "min", 0.2), ([0.9, 0.2], "min", 0.2)])
+def test_judges_the_worst_end_in_either_order(ends, kind, expected):
+    value, _ = crossings.judge(ends, (kind, 0.5))
+    assert value == expected
+
+
+def test_limits_and_sign():
+    assert crossings.judge([17.9], ("min", 20)) == (17.9, False)
+    assert crossings.judge([-3.0], ("min", 0)) == (-3.0, False)
+    assert crossings.judge([3.0], ("min", 0)) == (3.0, True)
+    assert crossings.judge([0.9], ("max", 0.7)) == (0.9, False)
+
+
+def test_missing_bench_fails():
+    with pytest.raises(ValueError):
+        crossings.figures(OUTPUT, "servo", "ss_hot")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        crossings.figures("sweep ss_hot: span_db=abc, min_slope_db_per_v=1\n", "sweep", "ss_hot")
+
+
+def test_table_marks_misses_and_runs_not_made():
+    results = {("sweep", "ss_hot"): crossings.figures(OUTPUT, "sweep", "ss_hot"), ("loop", "ss_hot"): "failed"}
+    text = crossings.table(results, "abc1234")
+    row = next(line for line in text.splitlines() if line.startswith("| ss_hot"))
+    assert "17.9 MISS" in row
+    assert "not run (failed)" in row
+    assert "abc1234" in text
