@@ -28,30 +28,38 @@ COLUMNS = [
     ("clamp", "phase_margin_deg", "clamp PM deg", ("min", 45)),
     ("noref", "supply_na", "no-reference nA", ("max", 200)),
 ]
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\w.]+)*): (.*)$")
+SAVED = Path("build/crossings")
 
 
 def figures(output, bench, corner):
-    """The figures that signoff sim printed for one bench at one corner, as floats. A line with
-    a range (least..greatest) gives its worst end for the column's limit later, so both ends
-    are kept."""
-    found = None
+    """The figures that signoff sim printed for one bench at one corner, as floats. The plain
+    corner line is used where there is one. A bench whose row runs only at other supplies or
+    temperatures (a row's `at`) prints none, and then its lines for that corner add their
+    values. A range (least..greatest) keeps both ends, so the worst is taken later."""
+    plain, moved = None, None
     for line in output.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) == bench and match.group(2) == corner:
-            found = {}
-            for item in match.group(3).split(", "):
-                name, _, text = item.partition("=")
-                if not name or not text:
-                    raise ValueError(f"unparsed figure '{item}' in: {line}")
-                try:
-                    ends = [float(part) for part in text.split("(")[0].split("..")]
-                except ValueError:
-                    raise ValueError(f"unparsed figure '{item}' in: {line}") from None
-                found[name] = ends
-    if found is None:
+        if not (match and match.group(1) == bench and match.group(2) == corner):
+            continue
+        found = {}
+        for item in match.group(4).split(", "):
+            name, _, text = item.partition("=")
+            if not name or not text:
+                raise ValueError(f"unparsed figure '{item}' in: {line}")
+            try:
+                found[name] = [float(part) for part in text.split("(")[0].split("..")]
+            except ValueError:
+                raise ValueError(f"unparsed figure '{item}' in: {line}") from None
+        if match.group(3):
+            moved = moved or {}
+            for name, ends in found.items():
+                moved.setdefault(name, []).extend(ends)
+        else:
+            plain = found
+    if plain is None and moved is None:
         raise ValueError(f"no figures for {bench} at {corner}")
-    return found
+    return plain if plain is not None else moved
 
 
 def judge(ends, limit):
@@ -90,22 +98,34 @@ def table(results, run):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(benches):
+    """Runs the given benches (all by default, none with --table) at every crossing, keeping
+    each run's output in build/crossings, and writes the table from every output kept there."""
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    results = {}
+    SAVED.mkdir(parents=True, exist_ok=True)
+    chosen = [] if benches == ["--table"] else benches or BENCHES
+    for corner in CROSSINGS:
+        for bench in chosen:
+            done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+                                   "--out", str(SAVED / f"{bench}_{corner}")], capture_output=True, text=True)
+            print(done.stdout, end="", flush=True)
+            (SAVED / f"{bench}_{corner}.txt").write_text(f"commit {run}\n" + done.stdout + done.stderr)
+    results, commits = {}, set()
     for corner in CROSSINGS:
         for bench in BENCHES:
-            done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                   "--out", f"build/crossings/{bench}_{corner}"], capture_output=True, text=True)
-            print(done.stdout, end="")
+            saved = SAVED / f"{bench}_{corner}.txt"
+            if not saved.exists():
+                continue
+            text = saved.read_text()
+            commits.add(text.split("\n", 1)[0].removeprefix("commit "))
             try:
-                results[(bench, corner)] = figures(done.stdout, bench, corner)
+                results[(bench, corner)] = figures(text, bench, corner)
             except ValueError as error:
                 results[(bench, corner)] = "failed"
                 print(f"crossings: {error}", file=sys.stderr)
-    Path("doc/crossings.md").write_text(table(results, run))
+    Path("doc/crossings.md").write_text(table(results, ", ".join(sorted(commits))))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

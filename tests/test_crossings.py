@@ -8,6 +8,8 @@ import crossings  # noqa: E402
 
 OUTPUT = """sweep ss_hot: span_db=17.908, min_slope_db_per_v=13.963, foldback_db=0.7952
 sweep ss_hot temp=70: span_db=99, min_slope_db_per_v=99
+combiner ss_hot vdd=1.62: iout_err_range_pct=0.2
+combiner ss_hot vdd=1.98: iout_err_range_pct=0.4
 loop ss_hot: gain_max=0.44208, gain_max_1=0.43792
 loop ss_hot mismatch: gain_max=0.43613..0.45134(sigma 0.00377)
 row span, missed on the schematic: 17.908 dB (at least 20) at ss_hot
@@ -19,6 +21,12 @@ def test_reads_the_corner_line_only():
     assert found["span_db"] == [17.908]
     assert found["min_slope_db_per_v"] == [13.963]
     assert crossings.figures(OUTPUT, "loop", "ss_hot")["gain_max"] == [0.44208]
+
+
+def test_lines_at_other_supplies_add_their_values():
+    assert crossings.figures(OUTPUT, "combiner", "ss_hot")["iout_err_range_pct"] == [0.2, 0.4]
+    with pytest.raises(ValueError):
+        crossings.figures(OUTPUT, "combiner", "ss_hot_low")
 
 
 def test_range_keeps_both_ends():

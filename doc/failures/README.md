@@ -15,3 +15,8 @@ One note for each failure met while building the converter, with its cause and f
 | [ladder-follower-headroom](ladder-follower-headroom.md) | ladder |
 | [ladder-wake](ladder-wake.md) | ladder |
 | [ladder-noref](ladder-noref.md) | ladder |
+| [converter-hot-headroom](converter-hot-headroom.md) | squarer, ladder |
+| [converter-voltage-scale](converter-voltage-scale.md) | ladder, squarer |
+| [output-level](output-level.md) | squarer |
+| [feedback-unit-wake](feedback-unit-wake.md) | squarer, combiner |
+| [servo-rail](servo-rail.md) | ladder |
