@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan, and a second set of cases came later from a reading of the plan and the requirements alone. Each case below was worked through the plan, the plan was changed where it held, and each line names the run that now covers it. Figures come from the schematic runs named in the last column, at the corners given there.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan, and a second set of cases came later from a reading of the plan and the requirements alone. A review of the first converter on transistors (schematic, commit 8e92187) added a third set, and the plan for the corner closing and the core layout was read again. Each case below was worked through the plan, the plan or the circuit was changed where it held, and each line names the run that now covers it. Unless a line says otherwise, figures come from ``make signoff`` on commit db7eb6b, extracted core with the schematic of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -49,23 +49,84 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - sweep bench, foldback_db, gated by the project row foldback.
    * - The binding curve rows can pass without the extracted core ever being simulated, and the missing-via fault needs LVS, which a models configuration does not run.
      - binding rows
-     - The core gets its own configuration of kind analog once it is drawn, and the sweep rows run on its extracted netlist.
-     - not built yet: the core layout and its configuration stand in the pending list.
+     - The core has its own configuration of kind analog (DRC, LVS, extraction, loop bench), and the converter configuration lists core with its layout, so every converter row runs on its extracted netlist.
+     - signoff run on both configurations; missing_via fault, caught by lvs.
    * - The servo phase margin can be measured where the servo is idle (at its floor current), which passes trivially.
      - binding row
      - The servo bench probes the loop at vctrl = 0.3, 0.6 and 0.9 V at every corner, reports the worst margin among the points where the loop regulates, and fails when no unity-gain crossing is found at 0.3 V.
      - servo bench at every corner.
 
+   * - The converter folds inside its range at 1.62 V and 70 C: 12.0 dB span and -42 dB/V at ss, 14.8 dB at ff. At vctrl = 0.3 V vr2 sat 56 mV under vdd and its follower's source ran in triode; the headroom run looked only at 0.9 V.
+     - binding rows over the specified supply and temperature
+     - lvt pair units (about 0.13 V less common mode), headroom checked at both ends of the control range. The taps were retuned (replica at 0.125 uA, taps at 16 and 19 units, pair unit 2/26), and the three corners now give 22.2, 22.5 and 20.4 dB of span with 1.65, 1.87 and 1.19 dB of deviation. At ss, 1.62 V, 70 C the least slope is 5.2 dB/V; the span there (17.7 dB) and at the other hot crossings stays short of 20 dB, and ff_hot does not reach the 21 dB aimed at. Both are limited by the voltage scale and a 1% tracking error (failure note converter-voltage-scale).
+     - sweep at every corner; project rows monotonic_ss_hot and monotonic_ff_low_supply (met), span_ss_hot, span_ff_low_supply and span_tt_hot (pending with their best figures); crossings table.
+   * - Squarer 2's c was taken to be 9% below squarer 1's, moving the curve's minimum to about 0.29 V.
+     - binding rows (span, monotonic)
+     - Per-squarer fits of Io against vc - vr inside the converter (scratch runs, schematic) gave c2/c1 of 0.99 to 1.02 at tt, ss 70 C and ff_hot, and 1.10 at ss_cold, where squarer 1's fit is skewed by its high end running past the square-law edge. The minimum sat high mainly because the squarers ran past their edges at the ends of the range. The longer pair unit raises IB'/c to 0.148 V^2 and the edge to 0.445 V at tt, and the fitted minimum sits at about 0.19 to 0.24 V over the corners (scratch fits, schematic), below 0.3 V.
+     - sqrange at every corner (edge 0.445, 0.430 and 0.480 V); sweep, least slope at 0.3 V.
+   * - The voltage scale rises about 11% from 27 to 70 C and the taps follow it.
+     - binding rows at ff_hot and the hot crossings
+     - The replica now rises 10.7% over the same range, against 8.8% before, and its feed width is trimmed to share the margin between the span at ff_hot and the deviation at ss_cold. The remaining 1% costs span at ff_hot (20.4 dB).
+     - sweep at every corner and at the crossings.
+   * - Saturation was checked at one end of the control range only, and sat_margin missed by 68 mV in the ladder's extra sink.
+     - specification requirement
+     - The headroom bench runs at vctrl = 0.3 and 0.9 V and takes the core from the netlist that signoff supplies, extracted. The extra sink hangs below a diode on the follower's drain. With lvt pairs the servo rails at ss_cold and 0.9 V, and a follower on nbias now holds sense_out up so its mirror load stays saturated (failure note servo-rail). Least margin 12.6 mV at ss_cold, 26.5 mV at ss 1.62 V 70 C, 10.4 mV at ff 1.62 V 70 C.
+     - headroom bench; project rows sat_margin, sat_margin_ss_hot and sat_margin_ff_low_supply.
+   * - The output folded back below the range by 1.26 to 3.78 dB, because the clamp acted below the curve's minimum.
+     - product hazard, project row
+     - With the minimum moved below the clamp level the output no longer rises below 0.3 V at the three corners (0 dB). At the hot crossings it still rises by 2.4 dB (ss, 1.62 V, 70 C) and 1.35 dB (ff, 1.62 V, 70 C), where the minimum moves up with the voltage scale; a clamp tap that follows it is not built.
+     - project row foldback (met); foldback_ss_hot and foldback_ff_low_supply (pending).
+   * - Span at ff_hot was 19.82 dB.
+     - binding row
+     - Met at 20.40 dB, without the 1 dB margin aimed at (see the first line of this set).
+     - sweep at ff_hot.
+   * - Only the servo's stability was shown, although the string regulator and the low-end clamp close loops too.
+     - binding stability of every loop
+     - A Tian probe inserted at the replica tap of a copy of the ladder netlist opens the string regulator; the clamp's loop is the servo running through the clamp branch, probed at vctrl = 0 and 0.15 V, with a 20 nA load step counted for ringing. Phase margins are 70.9 to 73.9 deg (regulator) and 63.6 to 67.2 deg (clamp), with no ringing.
+     - project rows regulator_phase_margin, clamp_phase_margin and clamp_ringing at every corner.
+   * - Wake-up (19.0 us at ss_cold) and mid-range sigma (0.35 dB) had thin margins. Written as repeated 2/16 units, the feedback gates took wake-up to 22.5 us.
+     - binding rows
+     - Io1/2 into a ten-unit feedback diode halves the gate area a unit of current charges (failure note feedback-unit-wake). On the extracted core wake-up is 15.5 us at ss_cold, just short of the 15 us aimed at, and mid-range sigma 0.286 dB.
+     - wake bench at every corner; mid bench, 30 samples at tt.
+   * - make sweep needed matplotlib, which nothing installed.
+     - product use
+     - requirements.txt names every Python package the project imports, and make sweep and make test install them on their first run.
+     - .ci/run on a fresh clone, which calls make test.
+   * - With no reference current the string ran open-loop: 2.2 uA into the string and 1.4 to 2.8 uA from the supply.
+     - product hazard
+     - The shunt takes its supply through a switch on pbias, which stays off without a reference (failure note ladder-noref). 0.26, 0.14 and 2.06 nA.
+     - noref bench; project row noref_current.
+   * - A diode drawn as 2/16 units against a sink written as one 10/16 device copies Io2 over 10% high while LVS still matches.
+     - binding rows on the extracted core
+     - Every copying device (feedback diodes and sinks, the combiner's Io2 sink, collectors and copies, cascodes, the benches' replicas) is written as repeated instances of the unit the layout draws.
+     - combiner bench (0.38% worst); sweep on the extracted core; lvs.
+   * - Once the core is extracted, feedback_doubled would patch only the schematic.
+     - faults check
+     - The patch doubles the sink units in the schematic and SINK_UNITS in the layout script, and its entry rebuilds the layout.
+     - feedback_doubled fault, caught by loop_gain.
+   * - Listing core instead of squarer stops sqrange and headroom and leaves the core's LVS without the squarer.
+     - project rows and lvs
+     - squarer stays a schematic-only cell in both configurations, and headroom reads the core from the netlist signoff supplies. Extraction gives a series pair's ends in either order, so headroom now finds series stacks by their shared node and judges the part with the larger Vds.
+     - signoff run on both configurations; headroom tests.
+   * - The servo bench builds its own converter and would keep the core's old ports.
+     - binding row (servo_phase_margin)
+     - servo.sp, loop.sp and legexpo pass fbo1, fb1, fbo2 and fb2; the loop bench opens both squarers' feedback on the core.
+     - servo bench (48.9 deg worst, at tt); loop bench on both configurations.
+   * - A crossing added as a [[corner]] would make every locked row gate there.
+     - release gates
+     - Crossing rows are project rows on ss_cold moved to 70 C and ff_hot moved to 1.62 V (and to 0 C for the fast-cold deviation, tt moved to 70 C for the typical-hot span). The other crossings run outside CI.
+     - signoff run; make crossings.
+
 Results of the review runs
 --------------------------
 
-All from ``signoff run signoff/legexpo.toml`` on commit 0474a35 in a fresh clone, schematic.
+All from ``make signoff`` on commit db7eb6b, extracted core with the schematic of the other blocks, unless a line says otherwise.
 
-- One squarer, loop closed, swept to +-0.5 V (sqrange): the largest departure from IB' + c Vin^2 over |Vin| up to 0.42 V is 1.19% at tt, 1.75% at ss_cold and 0.77% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.470 V. IB' is 1.74 uA at every corner and c is 12.5, 14.1 and 10.5 uA/V^2. The project row square_law holds it at 2%.
-- Operating point at ss_cold with vctrl = 0.9 V (headroom): the least Vds - Vdsat over every conducting device of the macro, switches, the power-down buffer and the lower parts of series stacks left out, is -68 mV, in the control follower's extra 0.1 uA sink, which runs in triode. Every squarer device keeps at least 89 mV (a feedback sink). The project row sat_margin is therefore not met and stands in the pending list.
-- Combiner copy at 1.62 and 1.98 V into the bench load (combiner): the output is within 0.51% of 2 Io1 - Io2 over the control range at every corner and both supplies. The project row combiner_copy holds it at 1%.
-- Power-down with the reference from a PMOS mirror on vdd (pd): 36.8 nA at tt, 33.8 nA at ss_cold and 42.4 nA at ff_hot.
-- Fold-back (sweep from 0 V): the output below 0.3 V rises 1.64 dB above its 0.3 V value at tt, 3.78 dB at ss_cold and 1.26 dB at ff_hot. The converter's minimum sits near 0.29 to 0.3 V, above the clamp level near 0.22 V, so the project row foldback is not met and stands in the pending list.
-- Servo loop, probed at vctrl = 0.3, 0.6 and 0.9 V (servo): the worst margin where the loop regulates is 54.3 deg at tt, 53.3 deg at ss_cold and 60.6 deg at ff_hot. At 0.3 V the loop regulates at every corner, with a DC gain of 20 to 85.
-- Planted fault with the feedback sinks doubled (m = 1.8): the loop gain rises to 0.85 to 0.89 over the three corners and the loop_gain row fails, so the fault is caught.
-- The crossings (slow at 70 C, fast at 0 C and 1.62 V, resistor corners against transistor corners) have not been run on the whole converter yet. ``make crossings`` runs them.
+- One squarer, loop closed, swept to +-0.5 V (sqrange, schematic): the largest departure from IB' + c Vin^2 over abs(Vin) up to 0.42 V is 1.15% at tt, 1.75% at ss_cold and 0.66% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.480 V. IB' is 1.70 to 1.73 uA and c is 11.6, 13.0 and 9.6 uA/V^2.
+- Saturation at vctrl = 0.3 and 0.9 V (headroom): least margin 12.6 mV at ss_cold (squarer 1's small device at 0.9 V), 26.5 mV at ss 1.62 V 70 C and 10.4 mV at ff 1.62 V 70 C (the limiter).
+- Combiner copy at 1.62 and 1.98 V into the bench load (combiner, schematic): within 0.38% of 2 Io1 - Io2 over the control range.
+- Power-down with the reference from a PMOS mirror on vdd (pd): 23.1, 21.1 and 26.3 nA.
+- Fold-back (sweep from 0 V): 0 dB at the three corners.
+- Servo loop at vctrl = 0.3, 0.6 and 0.9 V (servo): worst margin where the loop regulates 48.9 deg at tt, 59.2 deg at ss_cold and 50.2 deg at ff_hot.
+- Planted faults: feedback_doubled (m = 1.8) is caught by loop_gain, and missing_via by lvs in the core configuration.
+- The crossings are in doc/crossings.md (``make crossings``, commit 087931e, whose circuits equal db7eb6b's).
