@@ -66,7 +66,7 @@ The core measures 33948 um^2 and its wiring capacitance is 2923 fF in all (core 
 
 ## Use
 
-The main job draws the core, runs the transfer curve on its extraction at the typical corner, prints its figures and writes a plot of Iout in dB against vctrl. Both commands install the Python packages of requirements.txt on their first run:
+The main job draws the core, runs the transfer curve on its extraction at the typical corner, prints its figures and writes a plot of Iout in dB against vctrl to build/curve_tt.png. Both commands install the Python packages of requirements.txt on their first run:
 
     make sweep            # CORNER=ss_cold or ff_hot for the other corners
 
