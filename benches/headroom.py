@@ -181,7 +181,7 @@ def main():
             raise ValueError(f"ngspice exited with {run.returncode}")
         values = margins(run.stdout, listing)
         least = [worst(values, level, pairs) for level in CONTROLS]
-        (level, path), margin = worst(values, pairs=pairs)
+        (level, path), margin = min(least, key=lambda found: found[1])
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
