@@ -13,6 +13,7 @@ $(SETUP): requirements.txt
 # main job: the transfer curve at one corner, its figures and a plot
 sweep: $(SETUP) layout
 	@# a missed row still leaves the curve to plot; a run that left no curve fails in the plot
+	rm -f build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
 	signoff sim signoff/legexpo.toml sweep --corner $(CORNER) || echo "make sweep: some rows miss at $(CORNER), listed above"
 	$(PYTHON) scripts/plot_curve.py build/curve_$(CORNER).png $(CORNER)=build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
 
