@@ -8,7 +8,7 @@ from pathlib import Path
 
 CONFIG = "crossings/legexpo.toml"
 CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "ss_cold_reslow", "ff_hot_reshigh"]
-BENCHES = ["sweep", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref"]
+BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref"]
 
 # COLUMNS
 # (bench, figure, heading, limit as (kind, value) or None)
@@ -19,6 +19,8 @@ COLUMNS = [
     ("sweep", "foldback_db", "fold-back dB", ("max", 0)),
     ("sweep", "iout_0p3_ua", "Iout 0.3 V uA", None),
     ("sweep", "iout_0p9_ua", "Iout 0.9 V uA", None),
+    ("model", "error_db", "model error dB", ("max", 0.5)),
+    ("model", "span_db", "model span dB", None),
     ("loop", "gain_max", "loop gain", ("max", 0.7)),
     ("sqrange", "residual_max_pct", "square law %", ("max", 2)),
     ("combiner", "iout_err_range_pct", "combiner %", ("max", 1)),
