@@ -10,7 +10,7 @@ import numpy as np
 from settle import BAND_DB, settle_time
 from wrdata import read_columns
 
-RISE_S, FALL_S, END_S = 2e-6, 42e-6, 82e-6  # edges start here in the bench, and the run ends
+RISE_S, FALL_S, END_S = 2e-6, 62e-6, 122e-6  # edges start here in the bench, and the run ends
 TRACES = 5  # iout and four nodes kept for reading a slow tail
 
 

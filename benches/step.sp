@@ -4,7 +4,7 @@ legexpo settling after a control step
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vdrive drive 0 dc 0.3 pwl(0 0.3 2u 0.3 3u 0.9 42u 0.9 43u 0.3)
+Vdrive drive 0 dc 0.3 pwl(0 0.3 2u 0.3 3u 0.9 62u 0.9 63u 0.3)
 Vpd pdrive 0 0
 xbench vdd drive pdrive iout converter
 Vsense iout sense 0
@@ -23,9 +23,11 @@ foreach level 0.3 0.9
   wrdata operating_{$level}.txt i(Vsense)
 end
 
-* STEP UP AT 2 US, DOWN AT 42 US
+* STEP UP AT 2 US, DOWN AT 62 US
+* Each level is held 60 us. At ss_cold the rise takes about 30 us, because the servo rails
+* and vc climbs on the control follower's floor current.
 alter Vdrive dc = 0.3
-tran 20n 82u
+tran 20n 122u
 wrdata step.txt i(Vsense) v(xbench.vctrl) v(xbench.xdut.vc) v(xbench.xdut.servo) v(xbench.xdut.xladder.sense_out)
 .endc
 .end

@@ -3,7 +3,7 @@ import pytest
 
 import step
 
-TIME = np.linspace(0, step.END_S, 8201)
+TIME = np.linspace(0, step.END_S, 12201)
 LOW, HIGH = 0.5e-6, 5e-6
 BAND = 10 ** (step.BAND_DB / 20)
 
@@ -74,7 +74,7 @@ def test_never_settles():
 
 def test_rise_must_settle_before_the_fall():
     with pytest.raises(ValueError, match="rise"):
-        step.step_times(TIME, response(20e-6, 1e-6), HIGH, LOW)
+        step.step_times(TIME, response(40e-6, 1e-6), HIGH, LOW)
 
 
 def test_step_inside_the_band_fails():
