@@ -25,7 +25,7 @@ end
 
 * STEP UP AT 2 US, DOWN AT 62 US
 * Each level is held 60 us. At ss_cold the rise takes about 30 us, because the servo rails
-* and vc climbs on the control follower's floor current.
+* and vc then climbs on the floor current of its follower source.
 alter Vdrive dc = 0.3
 tran 20n 122u
 wrdata step.txt i(Vsense) v(xbench.vctrl) v(xbench.xdut.vc) v(xbench.xdut.servo) v(xbench.xdut.xladder.sense_out)
