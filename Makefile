@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sweep test pytest signoff tables crossings layout
+.PHONY: sweep test pytest signoff tables crossings layout datasheet
 
 # Python packages, installed once from requirements.txt
 SETUP := build/requirements.done
@@ -35,3 +35,8 @@ tables:
 # the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# plots and results tables of the datasheet and README, from the last make signoff
+datasheet: $(SETUP)
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec doc
+	$(PYTHON) scripts/results_table.py build/signoff $$(git rev-parse --short HEAD)

@@ -51,11 +51,11 @@ XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR14 replica s13 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.180 V at tt
 XR15 servo_tap replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.192 V at tt
 XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR17 clamp_tap s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.218 V at tt
-XR18 s18 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR17 s17 s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR18 s18 s17 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR20 s20 s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR21 s21 s20 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
+XR20 clamp_tap s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.258 V at tt, near the curve's minimum at 1.62 V and 70 C
+XR21 s21 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR22 s22 s21 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR23 s23 s22 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
 XR24 s24 s23 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit

@@ -34,7 +34,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - The combiner's copies sat 0.37 to 0.73 V of drain voltage away from the devices they copy. At 0.3 V control each 1% of copy error moves Iout by 0.9 dB.
      - binding rows
      - Both copies run at the voltage of the device they copy: cascoded Io1 collectors and copies on one cascode bias, and an Io2 sink whose cascode follows fb2, folded onto iout through a common-gate pfet.
-     - combiner bench at tt, ss_cold and ff_hot, at 1.62 and 1.98 V.
+     - combiner bench at tt, ss_cold and ff_hot, at 1.62 and 1.98 V; the model bench reads the copy ratios at every corner, and model_error holds the model to the transistors.
    * - At ss_cold and 0.9 V control the follower put the small device's gate at 1.50 V against its drain at 0.97 V, out of saturation.
      - specification requirement
      - Servo floor current set so the ss_cold shift stays under 0.54 V.
@@ -116,6 +116,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - release gates
      - Crossing rows are project rows on ss_cold moved to 70 C and ff_hot moved to 1.62 V (and to 0 C for the fast-cold deviation, tt moved to 70 C for the typical-hot span). The other crossings run outside CI.
      - signoff run; make crossings.
+   * - The model's plain IB' + c Vin^2 came out 0.27 dB low at vctrl = 0.3 V at tt. Squarer 2 sits at -0.39 V there, past the point where its curvature falls, and the output is a difference of two currents eight times its size.
+     - binding row (model_error), against its 0.3 dB aim
+     - Each squarer's law has an edge past which the curvature falls to a fitted share of c, both from a range run with the lower tail held at its converter level. IB' and c are fitted on the ladder's levels, weighted by the relative error they cause in 2 Io1 - Io2 (failure note model-square-law-edge).
+     - model bench at every corner and at the crossings; row model_error; model tests.
 
 Results of the review runs
 --------------------------
@@ -128,5 +132,5 @@ All from ``make signoff`` on commit db7eb6b, extracted core with the schematic o
 - Power-down with the reference from a PMOS mirror on vdd (pd): 23.1, 21.1 and 26.3 nA.
 - Fold-back (sweep from 0 V): 0 dB at the three corners.
 - Servo loop at vctrl = 0.3, 0.6 and 0.9 V (servo): worst margin where the loop regulates 48.9 deg at tt, 59.2 deg at ss_cold and 50.2 deg at ff_hot.
-- Planted faults: feedback_doubled (m = 1.8) is caught by loop_gain, and missing_via by lvs in the core configuration.
+- Planted faults: feedback_doubled (m = 1.8) is caught by loop_gain, and missing_via by lvs in the core configuration. taps_exchanged, added with the model, fails span on the transistors and model_span on the model's own prediction; its figures are in the datasheet.
 - The crossings are in doc/crossings.md (``make crossings``, commit 087931e, whose circuits equal db7eb6b's).

@@ -20,3 +20,5 @@ One note for each failure met while building the converter, with its cause and f
 | [output-level](output-level.md) | squarer |
 | [feedback-unit-wake](feedback-unit-wake.md) | squarer, combiner |
 | [servo-rail](servo-rail.md) | ladder |
+| [model-square-law-edge](model-square-law-edge.md) | model |
+| [clamp-tap-hot](clamp-tap-hot.md) | ladder |
