@@ -48,6 +48,10 @@ def noise_lines(analyses):
     return lines
 
 
+def control_block(lines):
+    return "\n".join([".control", *lines, ".endc", ".end", ""])
+
+
 def run(folder, name, text):
     """Run one deck in the bench folder; a failed run raises."""
     (folder / f"{name}.sp").write_text(text)
@@ -102,11 +106,7 @@ Vsense iout sense 0
 xload sense 0 load
 Hnoise noise_out 0 Vsense 1
 
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def renumber(lines, offset):
@@ -180,11 +180,7 @@ Vdrive drive 0 dc 0 ac 1
 Hio1 io1_sense 0 Vloop1 2
 Hio2 io2_sense 0 Vloop2 2
 
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def range_deck(pre, vdd, squarer, vref, tail):
@@ -289,11 +285,7 @@ Vsense iout sense 0
 xload sense 0 load
 Hnoise noise_out 0 Vsense 1
 
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 # POLY RESISTOR NOISE

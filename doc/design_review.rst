@@ -74,8 +74,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - headroom bench; project rows sat_margin, sat_margin_ss_hot and sat_margin_ff_low_supply.
    * - The output folded back below the range by 1.26 to 3.78 dB, because the clamp acted below the curve's minimum.
      - product hazard, project row
-     - With the minimum moved below the clamp level the output no longer rises below 0.3 V at the three corners (0 dB). At the hot crossings it still rises by 2.4 dB (ss, 1.62 V, 70 C) and 1.35 dB (ff, 1.62 V, 70 C), where the minimum moves up with the voltage scale; a clamp tap that follows it is not built.
-     - project row foldback (met); foldback_ss_hot and foldback_ff_low_supply (pending).
+     - With the minimum moved below the clamp level the output no longer rises below 0.3 V at the three corners (0 dB). The minimum moves up with the voltage scale when hot, so the clamp tap went from 17 to 20 units (failure note clamp-tap-hot). The output then stays flat at ff, 1.62 V, 70 C and rises by 0.64 dB at ss, 1.62 V, 70 C. A higher tap costs span at ff_hot through the clamp's soft onset.
+     - project rows foldback and foldback_ff_low_supply (met); foldback_ss_hot (pending, with its attempts).
    * - Span at ff_hot was 19.82 dB.
      - binding row
      - Met at 20.40 dB, without the 1 dB margin aimed at (see the first line of this set).

@@ -38,14 +38,17 @@ def figures(output, bench, corner):
     """The figures that signoff sim printed for one bench at one corner, as floats. The plain
     corner line is used where there is one. A bench whose row runs only at other supplies or
     temperatures (a row's `at`) prints none, and then its lines for that corner add their
-    values. A range (least..greatest) keeps both ends, so the worst is taken later."""
+    values. A range (least..greatest) keeps both ends, so the worst is taken later. The figures
+    cut from a shortened line are left out."""
     plain, moved = None, None
     for line in output.splitlines():
         match = FIGURE_LINE.match(line.strip())
         if not (match and match.group(1) == bench and match.group(2) == corner):
             continue
         found = {}
-        for item in match.group(4).split(", "):
+        # signoff sim shortens a long line to its first figures and " and N more"
+        listed = re.sub(r" and \d+ more$", "", match.group(4))
+        for item in listed.split(", "):
             name, _, text = item.partition("=")
             if not name or not text:
                 raise ValueError(f"unparsed figure '{item}' in: {line}")

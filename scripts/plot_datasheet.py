@@ -36,6 +36,13 @@ def save(figure, axes, target):
     print(f"wrote {target}")
 
 
+def finish(axes, xlabel, ylabel, bounds=()):
+    for bound in bounds:
+        axes.axhline(bound, color="0.6", lw=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+
+
 def range_shading(axes):
     axes.axvspan(curve.LOW, curve.HIGH, color="0.93", zorder=0)
 
@@ -54,15 +61,9 @@ def transfer(spec, doc):
         line = np.polyval(np.polyfit(vctrl[inside], level, 1), vctrl[inside])
         deviation_axes.plot(vctrl[inside], level - line, label=f"{corner}: largest {found['deviation_db']:.2f} dB")
     range_shading(curve_axes)
-    for current in (curve.FLOOR, curve.CEILING):
-        curve_axes.axhline(curve.to_db(current), color="0.6", lw=0.8)
-    curve_axes.set_xlabel("vctrl (V)")
-    curve_axes.set_ylabel("Iout (dB re 1 uA)")
+    finish(curve_axes, "vctrl (V)", "Iout (dB re 1 uA)", [curve.to_db(curve.FLOOR), curve.to_db(curve.CEILING)])
     save(curve_figure, curve_axes, doc / "curve.png")
-    for bound in (-2, 2):
-        deviation_axes.axhline(bound, color="0.6", lw=0.8)
-    deviation_axes.set_xlabel("vctrl (V)")
-    deviation_axes.set_ylabel("deviation from best-fit line (dB)")
+    finish(deviation_axes, "vctrl (V)", "deviation from best-fit line (dB)", (-2, 2))
     save(deviation_figure, deviation_axes, doc / "deviation.png")
 
 
@@ -75,10 +76,7 @@ def model_against_transistors(spec, doc):
         inside = (vctrl >= curve.LOW - 1e-9) & (vctrl <= curve.HIGH + 1e-9)
         error = curve.to_db(model[inside]) - curve.to_db(transistors[inside])
         axes.plot(vctrl[inside], error, label=f"{corner}: largest {np.abs(error).max():.3f} dB")
-    for bound in (-0.5, 0.5):
-        axes.axhline(bound, color="0.6", lw=0.8)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("model - transistors (dB)")
+    finish(axes, "vctrl (V)", "model - transistors (dB)", (-0.5, 0.5))
     save(figure, axes, doc / "model_error.png")
 
 

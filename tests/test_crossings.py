@@ -29,6 +29,13 @@ def test_lines_at_other_supplies_add_their_values():
         crossings.figures(OUTPUT, "combiner", "ss_hot_low")
 
 
+def test_shortened_line_keeps_its_first_figures():
+    text = "model tt_hot: error_db=0.0337, span_db=19.207, tap2_v=0.7638, copy1=1.9997 and 3 more\n"
+    found = crossings.figures(text, "model", "tt_hot")
+    assert found["error_db"] == [0.0337] and found["span_db"] == [19.207]
+    assert "copy1" in found and "offset_na" not in found
+
+
 def test_range_keeps_both_ends():
     text = "mid tt: out_db=5.9418..7.2532(sigma 0.343)\n"
     assert crossings.figures(text, "mid", "tt")["out_db"] == [5.9418, 7.2532]

@@ -75,7 +75,13 @@ The mid bench draws 30 fixed-seed mismatch samples of the whole converter at tt 
 
 ## Crossings
 
-The sweep, the model and each block's shortest bench were run once at seven crossings of the supply, temperature and resistor ranges (`make crossings`, table in doc/crossings.md, with the commits of each run). The model stays within its limit at every crossing, and it predicts the span lost at the hot crossings. Monotonic output and the saturation margin at 1.62 V and 70 C hold there and gate in CI. The hot crossings lose span, and the fast-cold ones deviate by up to 2.76 dB. These misses stand as project rows on a moved locked corner and in `signoff/pending`. The cause is the voltage scale, 0.9 to 1.13 over the crossings, whose spread the ideal quadratic cannot span with 20 dB and 2 dB at once.
+The sweep, the model and each block's shortest bench were run once at seven crossings of the supply, temperature and resistor ranges (`make crossings`, extracted core). The table is doc/crossings.md. Its sqrange and combiner columns come from commit 087931e, because those benches hold only the squarer and the combiner, which have not changed since, and the rest from commit 90adeb7.
+
+- The model stays within 0.20 dB of the transistors at every crossing (0.195 dB at ff, 1.62 V, 0 C), and it predicts the span lost at the hot ones within 0.07 dB.
+- Monotonic output and the saturation margin at 1.62 V and 70 C hold there and gate in CI, as does the fold-back at ff, 1.62 V, 70 C.
+- The hot crossings lose span (17.6 dB at ss, 1.62 V, 70 C, 19.5 dB at ff, 1.62 V, 70 C, 19.1 dB at tt, 70 C), the output at ss, 1.62 V, 70 C folds back by 0.64 dB, and the fast-cold crossings deviate by up to 2.64 dB.
+
+These misses stand as project rows on a moved locked corner and in `signoff/pending`, each with its attempts. The cause is the voltage scale, 0.9 to 1.13 over the crossings, whose spread the ideal quadratic cannot span with 20 dB and 2 dB at once. The model, fitted at every corner and crossing, was scanned over every pair of tap positions that keeps span and deviation at the three corners, and no pair brings a hot crossing to 20 dB or a fast-cold one under 2.6 dB.
 
 ## Core layout
 
