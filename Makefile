@@ -36,7 +36,9 @@ tables:
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 
-# plots and results tables of the datasheet and README, from the last make signoff
+# plots and results tables of the datasheet and README, from the last make signoff and a
+# run of the step bench, which no row runs
 datasheet: $(SETUP)
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec doc
-	$(PYTHON) scripts/results_table.py build/signoff $$(git rev-parse --short HEAD)
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/legexpo.toml step --corner $$corner --out build/step/$$corner || exit 1; done
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build/step doc
+	$(PYTHON) scripts/results_table.py build/signoff build/step $$(git rev-parse --short HEAD)

@@ -95,10 +95,10 @@ def wake(spec, doc):
     save(figure, axes, doc / "wake.png")
 
 
-def step(spec, doc):
+def step(steps, doc):
     figure, axes = new_axes()
     for corner in CORNERS:
-        time, (iout, *_) = read_columns(spec / "step" / corner / "step.txt", 5)
+        time, (iout, *_) = read_columns(steps / corner / "spec/step" / corner / "step.txt", 5)
         axes.plot(time * 1e6, curve.to_db(np.maximum(iout, 1e-9)), lw=0.9, label=corner)
     for edge in (2.0, 62.0):
         axes.axvline(edge, color="0.6", lw=0.8)
@@ -123,16 +123,16 @@ def noise(spec, doc, corner="tt"):
     save(figure, axes, doc / "noise.png")
 
 
-def main(spec, doc):
+def main(spec, steps, doc):
     transfer(spec, doc)
     model_against_transistors(spec, doc)
     wake(spec, doc)
-    step(spec, doc)
+    step(steps, doc)
     noise(spec, doc)
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_datasheet.py SIGNOFF_SPEC_FOLDER DOC_FOLDER")
-    sys.exit(main(Path(sys.argv[1]), Path(sys.argv[2])))
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_datasheet.py SIGNOFF_SPEC_FOLDER STEP_RUNS_FOLDER DOC_FOLDER")
+    sys.exit(main(*(Path(argument) for argument in sys.argv[1:])))

@@ -141,8 +141,9 @@ def printed(path):
     return found
 
 
-def figure_lines(spec, bench, log, names):
-    found = {corner: printed(spec / bench / corner / log) for corner in CORNERS}
+def figure_lines(folders, bench, log, names):
+    """A row of each corner's printed figures, the runs of corner C in folders[C]."""
+    found = {corner: printed(folders[corner] / bench / corner / log) for corner in CORNERS}
     lines = ["| Figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
     for key, heading in names:
         if any(key not in found[corner] for corner in CORNERS):
@@ -168,7 +169,7 @@ def pending_rows():
     return keys
 
 
-def main(run_folder, run_name):
+def main(run_folder, step_folder, run_name):
     runs = [(config, values_of(Path(run_folder) / Path(config).stem / "spec/values.csv")) for config in CONFIGS]
     corner_lines, moved_lines = tables(runs, pending_rows())
     block = "\n".join([
@@ -187,12 +188,14 @@ def main(run_folder, run_name):
         replace(ROOT / target, START, END, block)
         print(f"wrote the results of {run_name} into {target}")
     spec = Path(run_folder) / "legexpo/spec"
+    steps = {corner: Path(step_folder) / corner / "spec" for corner in CORNERS}
     model = "\n".join([
         MODEL_START,
-        f"Printed by the model and step benches in `make signoff` on commit {run_name}.",
+        f"Printed by the model bench in `make signoff` on commit {run_name}. The control step rows come from "
+        f"`signoff sim` of the step bench at each corner on the same commit, because no row runs it.",
         "",
-        *figure_lines(spec, "model", "command.log", MODEL_FIGURES),
-        *figure_lines(spec, "step", "post.log", STEP_FIGURES)[2:],
+        *figure_lines({corner: spec for corner in CORNERS}, "model", "command.log", MODEL_FIGURES),
+        *figure_lines(steps, "step", "post.log", STEP_FIGURES)[2:],
         MODEL_END,
     ])
     replace(ROOT / DATASHEET, MODEL_START, MODEL_END, model)
@@ -201,9 +204,9 @@ def main(run_folder, run_name):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py SIGNOFF_BUILD_FOLDER RUN_NAME")
+    if len(sys.argv) != 4:
+        sys.exit("usage: results_table.py SIGNOFF_BUILD_FOLDER STEP_RUNS_FOLDER RUN_NAME")
     try:
-        sys.exit(main(sys.argv[1], sys.argv[2]))
+        sys.exit(main(*sys.argv[1:]))
     except ValueError as error:
         sys.exit(f"results_table: {error}")
