@@ -190,4 +190,6 @@ The core is drawn by layout/core.py. Each squarer's pair units sit in two rows o
 - The model is not run on the mismatch samples, and its noise is not checked against a transient, since ngspice devices are silent in transient.
 - Noise below 1 Hz and above 1 MHz is not simulated.
 - The step and wake benches run with the control at 0.3 and 0.9 V only.
+- The step bench has no row, so `make signoff` does not run it. Its figures come from `signoff sim` at each corner (`make datasheet` runs it).
+- Below the control range the model takes the clamp as a hard floor on vc and the shifts from a 50 mV table, so its fold-back is rough: 0.95 dB predicted against 0.64 dB on the transistors at ss, 1.62 V, 70 C (make crossings).
 - The crossings run outside CI, once, at the commits named in doc/crossings.md.
