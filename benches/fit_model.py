@@ -38,11 +38,12 @@ def preamble(header, netlist):
             f".include {ROOT / 'benches/fixture.spice'}\n")
 
 
-def noise_lines(analyses):
-    """Control lines for a run of .noise analyses, each written to its own file. ngspice numbers
-    its noise plots in pairs, so the n-th spectrum is plot noise(2n - 1)."""
+def noise_lines(analyses, earlier=0):
+    """Control lines for .noise analyses that follow earlier ones in the same deck, each written
+    to its own file. ngspice numbers its noise plots in pairs, so the n-th spectrum is plot
+    noise(2n - 1)."""
     lines = []
-    for index, (output, source, target) in enumerate(analyses):
+    for index, (output, source, target) in enumerate(analyses, start=earlier):
         lines += [f"noise {output} {source} {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
                   f"wrdata {target} onoise_spectrum", "setplot const"]
     return lines
@@ -55,11 +56,11 @@ def control_block(lines):
 def run(folder, name, text):
     """Run one deck in the bench folder; a failed run raises."""
     (folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = run.stdout + run.stderr
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+    log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise ValueError(f"{name}: ngspice exited with {run.returncode}")
+    if done.returncode != 0:
+        raise ValueError(f"{name}: ngspice exited with {done.returncode}")
     for line in log.splitlines():
         if line.lower().startswith("error") or "aborted" in line.lower():
             raise ValueError(f"{name}: {line.strip()}")
@@ -78,7 +79,7 @@ def level_name(level):
 
 
 # CONVERTER: TRANSFER CURVE, LADDER LEVELS, OUTPUT NOISE
-def converter_deck(pre, vdd):
+def converter_deck(pre):
     dut = "xbench.xdut"
     probes = ["v(xbench.vctrl)", "i(Vsense)"] + [f"v({dut}.{node})" for node in ("vc", "vr1", "vr2")]
     probes += [f"v({dut}.xladder.{node})" for node in ("tap1", "tap2")]
@@ -93,8 +94,7 @@ def converter_deck(pre, vdd):
     control = [f"dc Vdrive 0 {TOP} {STEP}", "wrdata converter.txt " + " ".join(probes)]
     for index, level in enumerate(legexpo.LEVELS):
         control.append(f"alter Vdrive dc = {level}")
-        group = noise_lines(analyses[4 * index:4 * index + 4])
-        control += renumber(group, 4 * index)
+        control += noise_lines(analyses[4 * index:4 * index + 4], 4 * index)
     return f"""converter transfer curve, ladder levels and noise
 {pre}
 .options sparse
@@ -107,16 +107,6 @@ xload sense 0 load
 Hnoise noise_out 0 Vsense 1
 
 {control_block(control)}"""
-
-
-def renumber(lines, offset):
-    """Shift the noise plot numbers of a group that follows offset earlier analyses."""
-    shifted = []
-    for line in lines:
-        if line.startswith("setplot noise"):
-            line = f"setplot noise{int(line[len('setplot noise'):]) + 2 * offset}"
-        shifted.append(line)
-    return shifted
 
 
 def read_converter(folder):
@@ -157,7 +147,7 @@ def table_of(vctrl, values):
     return "pwl(v(drive), " + ", ".join(f"{x:.4f}, {y:.6f}" for x, y in zip(vctrl, values)) + ")"
 
 
-def path_deck(pre, vdd, converter):
+def path_deck(pre, converter):
     """Both squarers on the levels that the ladder gives them over the sweep, and their noise at
     the noise levels; Io is twice the current of the Io1/2 copy that closes each feedback."""
     vctrl = converter["vctrl"]
@@ -170,7 +160,7 @@ def path_deck(pre, vdd, converter):
     control = [f"dc Vdrive 0 {TOP} {STEP}", "wrdata path.txt v(vc) v(vr1) v(vr2) i(Vloop1) i(Vloop2)"]
     for index, level in enumerate(legexpo.LEVELS):
         control.append(f"alter Vdrive dc = {level}")
-        control += renumber(noise_lines(analyses[2 * index:2 * index + 2]), 2 * index)
+        control += noise_lines(analyses[2 * index:2 * index + 2], 2 * index)
     return f"""squarers on the ladder's levels
 {pre}
 .options sparse
@@ -183,7 +173,7 @@ Hio2 io2_sense 0 Vloop2 2
 {control_block(control)}"""
 
 
-def range_deck(pre, vdd, squarer, vref, tail):
+def range_deck(pre, squarer, vref, tail):
     """One squarer swept over +-RANGE_SWEEP with its lower tail held at its level in the
     converter, as the input-level servo holds it."""
     tails = f"v(t{squarer}a), v(t{squarer}b)"
@@ -232,7 +222,7 @@ def fit_path(vin, io, edge, beyond, weight):
 
 
 # COMBINER
-def combiner_deck(pre, vdd, reference):
+def combiner_deck(pre, reference):
     """The combiner fed by the core, each squarer's input swept in turn with the other held at the
     reference level."""
     vc, vr1, vr2 = reference
@@ -263,14 +253,14 @@ def fit_combiner(io1, io2, iout):
     return {"copy1": float(copy1), "copy2": float(copy2), "offset": float(offset)}
 
 
-def combiner_noise_deck(pre, vdd, gates):
+def combiner_noise_deck(pre, gates):
     """The combiner's own output noise, its input gates held by noiseless sources at their
     levels in the converter."""
     analyses = [("v(noise_out)", "Vgate1", f"noise_combiner_{level_name(level)}.txt") for level in legexpo.LEVELS]
     control = []
     for index, (level, (io1g1, fb2)) in enumerate(zip(legexpo.LEVELS, gates)):
         control += [f"alter Vgate1 dc = {io1g1:.6f}", f"alter Vgate2 dc = {fb2:.6f}"]
-        control += renumber(noise_lines(analyses[index:index + 1]), index)
+        control += noise_lines(analyses[index:index + 1], index)
     return f"""combiner own noise
 {pre}
 .options sparse
@@ -325,7 +315,7 @@ def largest_error_db(vctrl, transistors, model):
     return float(np.max(np.abs(curve.to_db(model[inside]) - curve.to_db(transistors[inside]))))
 
 
-def bench(folder, header, netlist, vdd, kelvin):
+def bench(folder, header, netlist, kelvin):
     pre = preamble(header, netlist)
     parameters = {}
 
@@ -337,12 +327,12 @@ def bench(folder, header, netlist, vdd, kelvin):
     if not low <= ratio <= high:
         raise ValueError(f"res_high_po noise is {ratio:.3f} of 4kTR, so .noise would leave out the string")
 
-    run(folder, "converter", converter_deck(pre, vdd))
+    run(folder, "converter", converter_deck(pre))
     converter = read_converter(folder)
     vctrl = converter["vctrl"]
     parameters["ladder"] = ladder_parameters(converter)
 
-    run(folder, "path", path_deck(pre, vdd, converter))
+    run(folder, "path", path_deck(pre, converter))
     path_vctrl, (vc, vr1, vr2, loop1, loop2) = read_columns(folder / "path.txt", 5)
     if len(path_vctrl) != len(vctrl):
         raise ValueError("path.txt does not follow the converter's sweep")
@@ -354,14 +344,14 @@ def bench(folder, header, netlist, vdd, kelvin):
     reference = [float(np.interp(REFERENCE_LEVEL, vctrl, converter[name])) for name in ("vc", "vr1", "vr2")]
     for squarer in (1, 2):
         tail = min(float(np.interp(REFERENCE_LEVEL, vctrl, converter[f"t{squarer}{side}"])) for side in "ab")
-        run(folder, f"range{squarer}", range_deck(pre, vdd, squarer, reference[squarer], tail))
+        run(folder, f"range{squarer}", range_deck(pre, squarer, reference[squarer], tail))
         _, (range_vc, range_vr, range_loop) = read_columns(folder / f"range{squarer}.txt", 3)
         shape = fit_range(range_vc - range_vr, 2 * range_loop)
         parameters[f"range{squarer}"] = shape
         parameters[f"squarer{squarer}"] = fit_path(inputs[squarer][inside], currents[squarer][inside],
                                                    shape["edge"], shape["beyond"], weight[inside])
 
-    run(folder, "combiner", combiner_deck(pre, vdd, reference))
+    run(folder, "combiner", combiner_deck(pre, reference))
     sweeps = [read_columns(folder / f"combiner{index}.txt", 3)[1] for index in (1, 2)]
     io1, io2, iout = (np.concatenate([2 * sweep[0] for sweep in sweeps]), np.concatenate([2 * sweep[1] for sweep in sweeps]),
                       np.concatenate([sweep[2] for sweep in sweeps]))
@@ -369,15 +359,14 @@ def bench(folder, header, netlist, vdd, kelvin):
 
     gates = [(float(np.interp(level, vctrl, converter["io1g1"])), float(np.interp(level, vctrl, converter["fb2"])))
              for level in legexpo.LEVELS]
-    run(folder, "combiner_noise", combiner_noise_deck(pre, vdd, gates))
+    run(folder, "combiner_noise", combiner_noise_deck(pre, gates))
     parameters["noise"] = {}
     transistor_noise = {}
     for level in legexpo.LEVELS:
         name = level_name(level)
         table = {}
-        for key, stem in (("squarer1", "squarer1"), ("squarer2", "squarer2"), ("combiner", "combiner"),
-                          ("input1", "input1"), ("input2", "input2"), ("taps", "taps")):
-            frequency, power = spectrum(folder / f"noise_{stem}_{name}.txt")
+        for key in legexpo.NoiseLevel.KEYS:
+            frequency, power = spectrum(folder / f"noise_{key}_{name}.txt")
             table[key] = power.tolist()
         table["frequency"] = frequency.tolist()
         parameters["noise"][f"{level}"] = table
@@ -386,7 +375,7 @@ def bench(folder, header, netlist, vdd, kelvin):
     model = legexpo.Converter.read(parameters)
     predicted = model.iout(vctrl)
     found = {"error_db": largest_error_db(vctrl, converter["iout"], predicted)}
-    found.update({name: value for name, value in model.figures().items()})
+    found.update(model.figures())
     for level in legexpo.LEVELS:
         name = level_name(level)
         found[f"noise_rms_na_{name}"] = model.noise_rms(level) * 1e9
@@ -412,13 +401,12 @@ def bench(folder, header, netlist, vdd, kelvin):
 def main():
     try:
         header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         for stale in list(folder.glob("*.txt")) + list(folder.glob("model.json")):
             stale.unlink()
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        found = bench(folder, header, netlist, vdd, kelvin)
+        found = bench(folder, header, netlist, kelvin)
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -96,5 +96,5 @@ def test_missing_or_short_spectrum_fails(tmp_path):
 
 
 def test_noise_plots_are_numbered_in_pairs():
-    lines = fit_model.renumber(fit_model.noise_lines([("v(a)", "V1", "a.txt"), ("v(b)", "V1", "b.txt")]), 3)
+    lines = fit_model.noise_lines([("v(a)", "V1", "a.txt"), ("v(b)", "V1", "b.txt")], 3)
     assert [line for line in lines if line.startswith("setplot noise")] == ["setplot noise7", "setplot noise9"]
