@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlist import split_instance, subcircuit_bodies
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("cells/legexpo.spice", "benches/fixture.spice")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
@@ -22,27 +24,13 @@ CONTROLS = (0.3, 0.9)  # V; the servo lifts the common mode most at 0.3 V, the c
 
 def subcircuits(text):
     """Map each subcircuit name to its instance lines as (name, nodes, model)."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r";|\s\$", raw)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = found.setdefault(words[1].lower(), [])
-            current.append((PORTS, [word for word in words[2:] if "=" not in word], PORTS))
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            if not positional:
-                raise ValueError(f"instance without a model: {line}")
-            current.append((keyword, positional[:-1], positional[-1].lower()))
+    found = {}
+    for name, body in subcircuit_bodies(text).items():
+        found[name] = [(PORTS, body["ports"], PORTS)]
+        for line in body["lines"]:
+            if line.lower().startswith("x"):
+                instance, nodes, model, _ = split_instance(line)
+                found[name].append((instance.lower(), nodes, model.lower()))
     return found
 
 
