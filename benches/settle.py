@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up time of the wake bench: Iout and both squarers' Io1 within 0.5 dB of their operating point."""
+"""Wake-up time and output peak of the wake bench."""
 
 import os
 import sys
@@ -12,6 +12,7 @@ from wrdata import read_columns
 BAND_DB = 0.5
 EDGE_S = 2e-6  # pd falls here in the bench
 LEVELS = ("0.3", "0.9")
+TOP_A = 5e-6  # top of the output range
 SIGNALS = ("iout", "io1_sq1", "io1_sq2")
 
 
@@ -37,6 +38,15 @@ def settle_time(time, value, target, edge=EDGE_S, band_db=BAND_DB):
     return max(time[last + 1] - edge, 0.0)
 
 
+def peak_over_db(value, top=TOP_A):
+    """Largest value over the whole run in dB over the larger of its final value and top."""
+    if not np.all(np.isfinite(value)) or len(value) < 2:
+        raise ValueError("output is not a finite transient")
+    if value[-1] <= 0:
+        raise ValueError("final output is not positive")
+    return float(20 * np.log10(np.max(value) / max(value[-1], top)))
+
+
 def wake(folder):
     sweep, (replica_voltage,) = read_columns(folder / "replica.txt", 1)
     times = {}
@@ -53,16 +63,28 @@ def wake(folder):
     return times
 
 
+def peaks(folder):
+    found = {}
+    for level in LEVELS:
+        _, (iout, _, _) = read_columns(folder / f"wake_{level}.txt", 3)
+        found[level] = peak_over_db(iout)
+    return found
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         times = wake(folder)
+        peak = peaks(folder)
     except ValueError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     for name, value in times.items():
         print(f"{name.replace('.', 'p')}_us = {value * 1e6:.3f}")
     print(f"settle_us = {max(times.values()) * 1e6:.3f}")
+    for level, value in peak.items():
+        print(f"peak_over_db_{level.replace('.', 'p')} = {value:.3f}")
+    print(f"peak_over_db = {max(peak.values()):.3f}")
     return 0
 
 

@@ -76,15 +76,26 @@ XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 
 * OUTPUT
 * The sum node is folded onto iout through a common-gate pfet, because at 0.3 V control
 * the load holds iout near 0.5 V, below fb2, where no cascode could keep the sinks at fb2.
-* Its gate is pdh, so it is at vss in operation and opens the output in power-down.
-XMo iout pdh sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
+* Its gate is held at vss in operation and at vdd in power-down.
+XMo iout out_gate sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
+
+* OUTPUT RELEASE
+* At wake-up the collector gates start near vss, so until io1g1 has risen the copy units
+* carry tens of uA. The detector copies io1g1 at a ninth of a unit and holds the output gate
+* at vdd while it carries more than the release sinks. Once it carries less, the sinks ramp the
+* gate down on the MIM capacitor, and the output opens 2 to 3 us after io1g1 is up.
+XMdetect out_gate io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=12 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA at a collector's 1 uA, four to eight times below the sinks
+XMrelease1 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.25 uA, nothing once the gate is down
+XMrelease2 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCramp out_gate vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 $ 1 pF, about 0.4 V/us; on the gate's own capacitance it fell in 0.5 us and the sum node's charge reached iout as a 10 uA step
 
 * POWER-DOWN CLAMPS
-* The copy gates on io1g1 are not clamped. The folded output already opens in power-down,
+* The copy gates on io1g1 are not clamped. The output gate opens the output in power-down,
 * and a clamp to vdd left about 20 pF of collector gates to be pulled back down at wake-up.
 XMoffc pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy cascode to vdd
 XMofft ptrk pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias mirror to vdd
 XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink gates to vss
+XMoffo out_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ output gate to vdd
 XMoffb ncas pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink cascode to vss
 
 * WIRE LOAD

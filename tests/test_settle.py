@@ -81,3 +81,57 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / "wake_0.3.txt").write_text("time value\nnan nan\n")
     with pytest.raises(ValueError):
         settle.wake(tmp_path)
+
+
+# OUTPUT PEAK
+def spike(final, peak, at=20e-6, width=1e-6):
+    value = approach(final, 1e-6, start=0.999)
+    return value + (peak - final) * np.exp(-(((TIME - at) / width) ** 2))
+
+
+def test_peak_over_final_value_known_answer():
+    value = spike(6e-6, 6.6e-6)
+    assert settle.peak_over_db(value) == pytest.approx(20 * np.log10(1.1), abs=0.01)
+
+
+def test_peak_over_top_of_range_known_answer():
+    assert settle.peak_over_db(spike(0.5e-6, 10e-6)) == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert settle.peak_over_db(spike(0.5e-6, 2.5e-6)) == pytest.approx(-20 * np.log10(2), abs=0.01)
+
+
+def test_peak_refuses_a_reversed_or_broken_output():
+    with pytest.raises(ValueError):
+        settle.peak_over_db(-spike(0.5e-6, 10e-6))
+    broken = spike(0.5e-6, 10e-6)
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        settle.peak_over_db(broken)
+
+
+@pytest.mark.parametrize("spiked, other", [("0.3", "0.9"), ("0.9", "0.3")])
+def test_peaks_take_each_level(tmp_path, spiked, other):
+    make_run(tmp_path, "iout")
+    finals = {"0.3": 0.5e-6, "0.9": 6e-6}
+    heights = {spiked: 20e-6, other: finals[other]}
+    fb = np.full_like(TIME, 0.5)
+    for level in settle.LEVELS:
+        write(tmp_path / f"wake_{level}.txt", TIME, spike(finals[level], heights[level]), fb, fb)
+    found = settle.peaks(tmp_path)
+    expected = 20 * np.log10(20e-6 / max(finals[spiked], 5e-6))
+    assert found[spiked] == pytest.approx(expected, abs=0.01)
+    assert found[other] < expected - 3
+    assert max(found.values()) == found[spiked]
+
+
+def test_peaks_missing_run_fails(tmp_path):
+    make_run(tmp_path, "iout")
+    (tmp_path / "wake_0.3.txt").unlink()
+    with pytest.raises(ValueError):
+        settle.peaks(tmp_path)
+
+
+def test_peaks_garbled_run_fails(tmp_path):
+    make_run(tmp_path, "iout")
+    (tmp_path / "wake_0.9.txt").write_text("0 1e-6 0\n1e-6 nan 0.5\n")
+    with pytest.raises(ValueError):
+        settle.peaks(tmp_path)
