@@ -85,8 +85,8 @@ XMo iout out_gate sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24
 * at vdd while it carries more than the release sinks. Once it carries less, the sinks ramp the
 * gate down on the MIM capacitor, and the output opens 2 to 3 us after io1g1 is up.
 XMdetect out_gate io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=12 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.1 uA at a collector's 1 uA, four to eight times below the sinks
-XMrelease1 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.25 uA, nothing once the gate is down
-XMrelease2 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMrelease_sw1 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.25 uA, nothing once the gate is down
+XMrelease_sw2 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XCramp out_gate vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 $ 1 pF, about 0.4 V/us; on the gate's own capacitance it fell in 0.5 us and the sum node's charge reached iout as a 10 uA step
 
 * POWER-DOWN CLAMPS
