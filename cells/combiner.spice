@@ -77,7 +77,7 @@ XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 
 * The sum node is folded onto iout through a common-gate pfet, because at 0.3 V control
 * the load holds iout near 0.5 V, below fb2, where no cascode could keep the sinks at fb2.
 * Its gate is held at vss in operation and at vdd in power-down.
-XMo iout out_gate sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg puts sum 0.12 V inside both cascodes' limits at every corner
+XMo iout out_gate sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg keeps sum at least 0.09 V inside both cascodes' limits at every corner
 
 * OUTPUT RELEASE
 * At wake-up the collector gates start near vss, so until io1g1 has risen the copy units
