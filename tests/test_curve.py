@@ -99,3 +99,79 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert curve.main() == 1
+
+
+# RANGE SWEEP
+RANGE = np.round(np.arange(0.3, 0.9001, 0.02), 4)
+FULL = np.round(np.arange(0.0, 1.8001, 0.01), 4)
+
+
+def bowed(vctrl, bow_db):
+    x = (vctrl - 0.3) / 0.6
+    return 1e-6 * 10 ** ((20 * x + bow_db * x**2) / 20)
+
+
+def test_range_known_answer():
+    iout = 0.45e-6 * 10 ** (22.0 / 20 * (RANGE - 0.3) / 0.6)
+    result = curve.figures(RANGE, iout, full=False)
+    assert result["span_db"] == pytest.approx(22.0, abs=0.01)
+    assert result["deviation_db"] < 0.01
+    assert result["iout_0p3_ua"] == pytest.approx(0.45, rel=1e-3)
+    assert result["iout_0p9_ua"] == pytest.approx(0.45 * 10 ** (22.0 / 20), rel=1e-3)
+    assert "foldback_db" not in result
+
+
+def test_range_falling_curve_gives_negative_span():
+    iout = 5e-6 * 10 ** (-20.0 / 20 * (RANGE - 0.3) / 0.6)
+    result = curve.figures(RANGE, iout, full=False)
+    assert result["span_db"] == pytest.approx(-20.0, abs=0.01)
+    assert result["min_slope_db_per_v"] < 0
+
+
+@pytest.mark.parametrize("bow_db", [3.0, 8.0])
+def test_range_deviation_agrees_with_full_sweep(bow_db):
+    # a line fitted to the 20 mV points alone reads the 8 dB bow 0.022 dB low
+    full = curve.figures(FULL, bowed(FULL, bow_db))
+    coarse = curve.figures(RANGE, bowed(RANGE, bow_db), full=False)
+    assert coarse["deviation_db"] == pytest.approx(full["deviation_db"], abs=0.005)
+    assert coarse["span_db"] == pytest.approx(full["span_db"], abs=1e-6)
+
+
+def test_range_gives_no_foldback_from_points_below():
+    vctrl = np.concatenate(([0.28], RANGE))
+    iout = bowed(vctrl, 0.0)
+    iout[0] = 2e-6
+    assert "foldback_db" not in curve.figures(vctrl, iout, full=False)
+    assert "foldback_db" in curve.figures(FULL, bowed(FULL, 0.0))
+
+
+def test_full_sweep_still_needs_points_from_0_v():
+    with pytest.raises(ValueError):
+        curve.figures(RANGE, bowed(RANGE, 0.0))
+
+
+@pytest.mark.parametrize("vctrl", [RANGE[1:], RANGE[:-1]])
+def test_range_must_cover_both_ends(vctrl):
+    with pytest.raises(ValueError):
+        curve.figures(vctrl, bowed(vctrl, 0.0), full=False)
+
+
+def test_main_range_reads_its_own_file(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "sweep_range.txt", RANGE, bowed(RANGE, 0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert curve.main(["--range"]) == 0
+    out = capsys.readouterr().out
+    assert "span_db = 20.00" in out and "foldback" not in out
+    assert curve.main([]) == 1
+
+
+def test_main_range_fails_without_data(tmp_path, monkeypatch):
+    write(tmp_path / "sweep.txt", FULL, bowed(FULL, 0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert curve.main(["--range"]) == 1
+
+
+def test_main_refuses_unknown_argument(tmp_path, monkeypatch):
+    write(tmp_path / "sweep.txt", FULL, bowed(FULL, 0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert curve.main(["--rangee"]) == 2
