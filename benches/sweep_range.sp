@@ -3,9 +3,8 @@ legexpo transfer curve over the control range
 .include cells/legexpo.spice
 .include benches/fixture.spice
 
-* Same drive, reference and load as the sweep bench, over 0.3 to 0.9 V only in 20 mV steps
-* (31 points), so that 30 mismatch samples fit in CI. It has no points below the range and
-* gives no fold-back figure.
+* Same drive, reference and load as the sweep bench, over the control range only so that
+* 30 mismatch samples fit in CI. With no points below 0.3 V it gives no fold-back figure.
 Vdd vdd 0 {vdd}
 Vdrive drive 0 0.3
 Vpd pdrive 0 0
