@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sweep test pytest signoff tables crossings layout datasheet
+.PHONY: sweep test pytest signoff tables crossings layout datasheet yield
 
 # Python packages, installed once from requirements.txt
 SETUP := build/requirements.done
@@ -11,11 +11,15 @@ $(SETUP): requirements.txt
 	mkdir -p build && touch $@
 
 # main job: the transfer curve at one corner, its figures and a plot
+SWEEP_RUN = build/sweep/$(CORNER)
 sweep: $(SETUP) layout
-	@# a missed row still leaves the curve to plot; a run that left no curve fails in the plot
-	rm -f build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
-	signoff sim signoff/legexpo.toml sweep --corner $(CORNER) || echo "make sweep: some rows miss at $(CORNER), listed above"
-	$(PYTHON) scripts/plot_curve.py build/curve_$(CORNER).png $(CORNER)=build/signoff/legexpo.sim.sweep/spec/sweep/$(CORNER)/sweep.txt
+	@# signoff sim exits non-zero on any missed row, the crossing rows moved to this corner
+	@# included, so its rows are judged by the summary, which fails without a table
+	rm -rf $(SWEEP_RUN)
+	-signoff sim signoff/legexpo.toml sweep --corner $(CORNER) --out $(SWEEP_RUN)
+	@plotted=0; \
+	$(PYTHON) scripts/plot_curve.py build/curve_$(CORNER).png $(CORNER)=$(SWEEP_RUN)/spec/sweep/$(CORNER)/sweep.txt || plotted=1; \
+	$(PYTHON) scripts/sweep_summary.py $(SWEEP_RUN)/spec $(CORNER) && exit $$plotted
 
 test: pytest signoff
 
@@ -31,6 +35,18 @@ layout: $(SETUP)
 
 tables:
 	$(PYTHON) scripts/gmid.py
+
+# the sampled span and deviation rows at every corner, outside CI, and doc/yield.md from them
+YIELD_RUN = build/yield
+yield: $(SETUP) layout
+	mkdir -p $(YIELD_RUN)
+	@# signoff sim exits non-zero when a sample misses, which is what the table reports
+	for corner in tt ss_cold ff_hot; do \
+	  rm -f $(YIELD_RUN)/$$corner.commit; \
+	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 30 -j 2 --out $(YIELD_RUN)/$$corner; \
+	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/yield.md' || echo ' with uncommitted changes')" > $(YIELD_RUN)/$$corner.commit; \
+	done
+	$(PYTHON) scripts/yield.py $(YIELD_RUN) signoff/legexpo.toml doc/yield.md
 
 # the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
