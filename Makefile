@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 2  # ngspice runs at a time
 
 .PHONY: sweep test pytest signoff tables crossings layout datasheet yield
 
@@ -16,7 +17,7 @@ sweep: $(SETUP) layout
 	@# signoff sim exits non-zero on any missed row, the crossing rows moved to this corner
 	@# included, so its rows are judged by the summary, which fails without a table
 	rm -rf $(SWEEP_RUN)
-	-signoff sim signoff/legexpo.toml sweep --corner $(CORNER) --out $(SWEEP_RUN)
+	-signoff sim signoff/legexpo.toml sweep --corner $(CORNER) -j $(JOBS) --out $(SWEEP_RUN)
 	@plotted=0; \
 	$(PYTHON) scripts/plot_curve.py build/curve_$(CORNER).png $(CORNER)=$(SWEEP_RUN)/spec/sweep/$(CORNER)/sweep.txt || plotted=1; \
 	$(PYTHON) scripts/sweep_summary.py $(SWEEP_RUN)/spec $(CORNER) && exit $$plotted
@@ -43,7 +44,7 @@ yield: $(SETUP) layout
 	@# signoff sim exits non-zero when a sample misses, which is what the table reports
 	for corner in tt ss_cold ff_hot; do \
 	  rm -f $(YIELD_RUN)/$$corner.commit; \
-	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 30 -j 2 --out $(YIELD_RUN)/$$corner; \
+	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 30 -j $(JOBS) --out $(YIELD_RUN)/$$corner; \
 	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/yield.md' || echo ' with uncommitted changes')" > $(YIELD_RUN)/$$corner.commit; \
 	done
 	$(PYTHON) scripts/yield.py $(YIELD_RUN) signoff/legexpo.toml doc/yield.md

@@ -172,9 +172,9 @@ def summary(joined, rows, corner, pending):
     else:
         verdict = f"make sweep: at {corner} all {len(binding)} binding rows are met"
     if stretch:
-        verdict += f", stretch goals missed: {', '.join(stretch)}"
+        verdict += f", and the stretch rows {', '.join(stretch)} miss"
     if moved:
-        verdict += f". At the moved points {len(missed_moved)} of {len(moved)} crossing rows miss"
+        verdict += f". At the moved points {len(missed_moved)} of {len(moved)} crossing rows miss, listed above"
     lines.append(verdict + ".")
     return lines, not failed
 

@@ -94,8 +94,8 @@ def test_corner_rows_and_moved_rows_apart(project):
                       "  met    cover_typical 0.8774 dB (at least 0)",
                       "  MISSED span_24db 22.095 dB (at least 24), stretch"]
     assert "  MISSED span_hot 19.148 dB (at least 20) at tt temp=70, pending" in lines
-    assert lines[-1] == ("make sweep: at tt all 2 binding rows are met, stretch goals missed: span_24db. "
-                         "At the moved points 2 of 2 crossing rows miss.")
+    assert lines[-1] == ("make sweep: at tt all 2 binding rows are met, and the stretch rows span_24db miss. "
+                         "At the moved points 2 of 2 crossing rows miss, listed above.")
 
 
 def test_moved_row_lists_only_its_missed_points(project):
