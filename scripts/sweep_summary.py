@@ -147,8 +147,8 @@ def summary(joined, rows, corner, pending):
     lines += [f"  {'met' if entry['met'] else 'MISSED':6} {describe(entry)}" for entry in at_corner]
     if elsewhere:
         lines.append(f"ROWS OF OTHER CORNERS, RUN AT {corner} FOR REFERENCE")
-        lines += [f"  {'met' if entry['met'] else 'missed':6} {describe(entry)} (row holds at "
-                  f"{', '.join(rows[entry['name']]['corners'])})" for entry in elsewhere]
+        lines += [f"  {'met' if entry['met'] else 'missed':6} {describe(entry)} (the row is held at "
+                  f"{', '.join(rows[entry['name']]['corners'])} only)" for entry in elsewhere]
     missed_moved = [entry for entry in moved if not entry["met"]]
     if moved:
         lines.append(f"CROSSING ROWS, THEIR `at` APPLIED TO {corner}")

@@ -133,8 +133,8 @@ def test_row_of_another_corner_is_not_binding(project):
     values = VALUES.replace(",tt", ",ff_hot").replace("0.8774", "-0.67")
     lines, met = run(project, corner="ff_hot", table=table, values=values)
     assert met
-    assert "  missed cover_typical -0.67 dB (at least 0) at ff_hot (row holds at tt)" not in lines
-    assert "  missed cover_typical -0.67 dB (at least 0) (row holds at tt)" in lines
+    assert "  missed cover_typical -0.67 dB (at least 0) at ff_hot (the row is held at tt only)" not in lines
+    assert "  missed cover_typical -0.67 dB (at least 0) (the row is held at tt only)" in lines
 
 
 def test_main_prints_and_exits(project, capsys):
