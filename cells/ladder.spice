@@ -1,13 +1,34 @@
 .subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin
 
 * REPLICA OF THE PAIR UNIT
-* The replica tap is held at Vgs(unit at 0.125 uA) - Vgs(four units at 50 nA), so every tap
+* The replica tap is held at Vgs(unit at 0.25 uA) - Vgs(four units at 50 nA in all), so every tap
 * follows sqrt(IB/K) of the pairs. The copy runs at a fixed current in a flipped follower,
 * because with its current set by the resistor alone the taps moved 4 to 7% against the
 * pairs with the sheet resistance and temperature.
-XMfeed replica_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.04 L=8 as=0.30 ad=0.30 ps=2.66 pd=2.66 $ an eighth of a pbias unit, width trimmed so the span at ff_hot and the deviation at ss_cold share the margin; at 0.125 uA the replica rises 10.7% from 27 to 70 C, against 8.8% at 0.5 uA
-XMdiode_upper replica_gate replica_gate diode_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, upper half
-XMdiode_lower diode_mid replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit, lower half
+XMfeed0_upper replica_gate pbias feed_mid0 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ 1.04/8 was the trimmed feed of one unit; two of 1.15/8 in series a string and two strings a replica unit; the narrow width keeps its corner tracking
+XMfeed0_lower feed_mid0 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed1_upper replica_gate pbias feed_mid1 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed1_lower feed_mid1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed2_upper replica_gate pbias feed_mid2 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed2_lower feed_mid2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed3_upper replica_gate pbias feed_mid3 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed3_lower feed_mid3 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed4_upper replica_gate pbias feed_mid4 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed4_lower feed_mid4 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed5_upper replica_gate pbias feed_mid5 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed5_lower feed_mid5 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed6_upper replica_gate pbias feed_mid6 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed6_lower feed_mid6 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMfeed7_upper replica_gate pbias feed_mid7 vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ feed string
+XMfeed7_lower feed_mid7 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.15 L=8 as=0.33 ad=0.33 ps=2.88 pd=2.88 $ lower half
+XMdiode0_upper replica_gate replica_gate diode_mid0 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squarer pair unit 1 of 4, upper half
+XMdiode0_lower diode_mid0 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMdiode1_upper replica_gate replica_gate diode_mid1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair unit, upper half
+XMdiode1_lower diode_mid1 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMdiode2_upper replica_gate replica_gate diode_mid2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair unit, upper half
+XMdiode2_lower diode_mid2 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMdiode3_upper replica_gate replica_gate diode_mid3 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair unit, upper half
+XMdiode3_lower diode_mid3 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, weak inversion at 12 nA
 XMcopy0_lower copy_mid0 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMcopy1_upper shunt_gate replica_gate copy_mid1 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
@@ -29,85 +50,85 @@ XCmiller shunt_gate tap2 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 $ 0.5 pF, cr
 * by an NMOS mirror removes it again, so the upper taps see only the string current.
 XMreturn_feed_upper return_gate pbias return_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ same as the copy feed
 XMreturn_feed_lower return_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
-XMreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror input
-XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror output at the replica tap
+XMreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror input
+XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror output at the replica tap
 
 * STRING
 * 54 equal res_high_po units, so every tap is an exact ratio of the replica voltage.
 * Vp = 2 tap1 - tap2 is 16 units and the tap separation 19, 0.205 V and 0.244 V at tt.
-XR1 s1 string_foot vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ 13 kohm unit, 1 uA through the string
-XR2 s2 s1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR3 s3 s2 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR4 s4 s3 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR5 s5 s4 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR6 s6 s5 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR7 s7 s6 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR8 s8 s7 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR9 s9 s8 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR10 s10 s9 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR11 s11 s10 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR12 s12 s11 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR14 replica s13 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ replica tap, 0.180 V at tt
-XR15 servo_tap replica vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ servo reference, 0.192 V at tt
-XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR17 s17 s16 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR18 s18 s17 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR20 clamp_tap s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ clamp tap, 0.258 V at tt, near the curve's minimum at 1.62 V and 70 C
-XR21 s21 clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR22 s22 s21 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR23 s23 s22 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR24 s24 s23 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR25 s25 s24 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR26 s26 s25 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR27 s27 s26 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR28 s28 s27 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR29 s29 s28 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR30 s30 s29 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR31 s31 s30 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR32 s32 s31 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR33 s33 s32 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR34 s34 s33 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR35 tap1 s34 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap1, 0.449 V at tt
-XR36 s36 tap1 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR37 s37 s36 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR38 s38 s37 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR39 s39 s38 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR40 s40 s39 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR41 s41 s40 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR42 s42 s41 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR43 s43 s42 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR44 s44 s43 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR45 s45 s44 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR46 s46 s45 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR47 s47 s46 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR48 s48 s47 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR49 s49 s48 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR50 s50 s49 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR51 s51 s50 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR52 s52 s51 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR53 s53 s52 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ unit
-XR54 tap2 s53 vss sky130_fd_pr__res_high_po_0p35 l=12.12 $ tap2, 0.693 V at tt
+XR1 s1 string_foot vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ 13 kohm unit, 1 uA through the string
+XR2 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR3 s3 s2 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR4 s4 s3 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR5 s5 s4 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR6 s6 s5 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR7 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR8 s8 s7 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR9 s9 s8 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR10 s10 s9 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR11 s11 s10 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR12 s12 s11 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR13 s13 s12 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR14 replica s13 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ replica tap, 0.180 V at tt
+XR15 servo_tap replica vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ servo reference, 0.192 V at tt
+XR16 s16 servo_tap vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR17 s17 s16 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR18 s18 s17 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR19 s19 s18 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR20 clamp_tap s19 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ clamp tap, 0.258 V at tt, near the curve's minimum at 1.62 V and 70 C
+XR21 s21 clamp_tap vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR22 s22 s21 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR23 s23 s22 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR24 s24 s23 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR25 s25 s24 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR26 s26 s25 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR27 s27 s26 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR28 s28 s27 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR29 s29 s28 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR30 s30 s29 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR31 s31 s30 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR32 s32 s31 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR33 s33 s32 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR34 s34 s33 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR35 tap1 s34 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ tap1, 0.449 V at tt
+XR36 s36 tap1 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR37 s37 s36 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR38 s38 s37 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR39 s39 s38 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR40 s40 s39 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR41 s41 s40 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR42 s42 s41 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR43 s43 s42 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR44 s44 s43 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR45 s45 s44 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR46 s46 s45 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR47 s47 s46 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR48 s48 s47 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR49 s49 s48 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR50 s50 s49 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR51 s51 s50 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR52 s52 s51 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR53 s53 s52 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ unit
+XR54 tap2 s53 vss sky130_fd_pr__res_high_po_0p69 l=24.24 $ tap2, 0.693 V at tt
 XMstring_sw string_foot pdl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ opens the string, under 1 mV drop at 1 uA
 
 * FOLLOWERS
 * Each pfet_01v8_lvt sits in its own n-well tied to its source. The fourth one shifts the
 * clamp tap for the low-end clamp.
-XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 32 um^2 for a 2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (L = 6 row, gmid_pfet_01v8_lvt_tt)
-XMfollow_tap1 vss tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
-XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
-XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
+XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 72 um^2 for a 1.2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (gmid_pfet_01v8_lvt_tt); 8/16 added 1.3 us of wake-up at tt
+XMfollow_tap1 vss tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the control follower
+XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the control follower
+XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched, drains into the limit diode
 
 * FOLLOWER CURRENT SOURCES
-XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ W/L 8 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control
-XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
-XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
-XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
-XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units a branch
-XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ second unit
+XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ W/L 4 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control; 72 um^2 a unit, because a mismatch of the branch currents moves the shifts
+XMsource_ctrl1 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_tap10 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_tap11 vr1 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_tap20 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_tap21 vr2 sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
+XMsource_clamp0 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ two units a branch
+XMsource_clamp1 clamp_gate sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second unit
 
 * LOW-END CLAMP
 * The clamp pair copies the clamp branch at 1/8 density, so once vctrl falls below the clamp
@@ -136,7 +157,7 @@ XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=
 XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_extra_gate ctrl_foot ctrl_foot extra_mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off at the 60 mV of an unlimited follower, on once the limiter holds it
-XMlimit_extra extra_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.1 uA more sink, so vc falls at 0.15 V/us after a wake-up overshoot
+XMlimit_extra extra_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of an nbias unit more sink, so vc comes down from the servo's wake-up overshoot across the pair gates; at half a unit the clamp no longer holds vc and the output folds back at ss_cold
 XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
 XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
@@ -162,14 +183,15 @@ XMsense3 sense_out t2b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1
 XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reference unit
 XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
-XCservo sense_out vss sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62 $ 2 pF, dominant pole of the servo loop
+XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF, dominant pole of the servo loop
+XRzero servo_zero vss vss sky130_fd_pr__res_high_po_0p35 l=160 $ about 170 kohm, a zero near the crossover; the 72 um^2 follower sources pull the sout pole down, which left 24 deg at 2 pF alone
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
 XMfloor_clamp vdd nbias sense_out vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds sense_out near nbias - Vth, about 0.1 V
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
-XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four units against two a follower
-XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
-XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
-XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ diode unit
+XMservo_diode0 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ four units against two a follower
+XMservo_diode1 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
+XMservo_diode2 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
+XMservo_diode3 sout sout vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ diode unit
 
 * POWER-DOWN
 XMshunt_off shunt_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shunt off
