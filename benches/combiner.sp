@@ -10,10 +10,14 @@ Rpd pdsrc pd 1k
 Xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
 
 * SQUARER-1 COLLECTOR
-XMu1 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XMu2 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XMu3 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XMu4 in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMu1A in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu1B in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu2A in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu2B in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu3A in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu3B in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu4A in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMu4B in1 io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMuc1 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMuc2 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMuc3 io1g1 pcas in1 vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -30,6 +34,16 @@ XMfb7 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMfb8 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMfb9 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMfb10 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb11 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb12 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb13 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb14 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb15 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb16 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb17 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb18 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb19 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfb20 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OPERATING POINTS
 * s = 0 is vctrl = 0.3 V (Io1 2.24 uA, Io2 4.06 uA) and s = 1 is vctrl = 0.9 V
@@ -37,7 +51,7 @@ XMfb10 fb2 fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4
 * falls to 0.15 uA, and 10% beyond the high end.
 Vs s 0 0
 Bio1 io1g1 0 I = 2.24u + 1.81u*v(s)
-Bio2 vdd fb2 I = (4.06u - 1.82u*v(s))/2
+Bio2 vdd fb2 I = 4.06u - 1.82u*v(s)
 
 Xcomb vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
 

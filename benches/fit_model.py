@@ -149,7 +149,7 @@ def table_of(vctrl, values):
 
 def path_deck(pre, converter):
     """Both squarers on the levels that the ladder gives them over the sweep, and their noise at
-    the noise levels; Io is twice the current of the Io1/2 copy that closes each feedback."""
+    the noise levels; Io is the current of the Io1 copy that closes each feedback."""
     vctrl = converter["vctrl"]
     inputs = [table_of(vctrl, converter[name]) for name in ("vc", "vr1", "vr2")]
     analyses = []
@@ -167,8 +167,8 @@ def path_deck(pre, converter):
 Vdd vdd 0 {{vdd}}
 Vdrive drive 0 dc 0 ac 1
 {core_lines(*inputs)}
-Hio1 io1_sense 0 Vloop1 2
-Hio2 io2_sense 0 Vloop2 2
+Hio1 io1_sense 0 Vloop1 1
+Hio2 io2_sense 0 Vloop2 1
 
 {control_block(control)}"""
 
@@ -337,7 +337,7 @@ def bench(folder, header, netlist, kelvin):
     if len(path_vctrl) != len(vctrl):
         raise ValueError("path.txt does not follow the converter's sweep")
     inside = (path_vctrl >= curve.LOW - 1e-9) & (path_vctrl <= curve.HIGH + 1e-9)
-    currents = {1: 2 * loop1, 2: 2 * loop2}
+    currents = {1: loop1, 2: loop2}
     inputs = {1: vc - vr1, 2: vc - vr2}
     weight = 1 / np.abs(2 * currents[1] - currents[2])  # relative error of 2 Io1 - Io2
 
@@ -346,14 +346,14 @@ def bench(folder, header, netlist, kelvin):
         tail = min(float(np.interp(REFERENCE_LEVEL, vctrl, converter[f"t{squarer}{side}"])) for side in "ab")
         run(folder, f"range{squarer}", range_deck(pre, squarer, reference[squarer], tail))
         _, (range_vc, range_vr, range_loop) = read_columns(folder / f"range{squarer}.txt", 3)
-        shape = fit_range(range_vc - range_vr, 2 * range_loop)
+        shape = fit_range(range_vc - range_vr, range_loop)
         parameters[f"range{squarer}"] = shape
         parameters[f"squarer{squarer}"] = fit_path(inputs[squarer][inside], currents[squarer][inside],
                                                    shape["edge"], shape["beyond"], weight[inside])
 
     run(folder, "combiner", combiner_deck(pre, reference))
     sweeps = [read_columns(folder / f"combiner{index}.txt", 3)[1] for index in (1, 2)]
-    io1, io2, iout = (np.concatenate([2 * sweep[0] for sweep in sweeps]), np.concatenate([2 * sweep[1] for sweep in sweeps]),
+    io1, io2, iout = (np.concatenate([sweep[0] for sweep in sweeps]), np.concatenate([sweep[1] for sweep in sweeps]),
                       np.concatenate([sweep[2] for sweep in sweeps]))
     parameters["combiner"] = fit_combiner(io1, io2, iout)
 

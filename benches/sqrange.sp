@@ -13,8 +13,8 @@ Vdiff diff 0 0
 Bcm vref 0 V = 1.2 + 0.6*tanh(100*(0.2 - min(v(taila), v(tailb))))
 Ein vin vref diff 0 1
 
-* The squarer supply is measured on its own, and Io1 is read as twice the fbo copy,
-* which is the copy that the combiner makes.
+* The squarer supply is measured on its own, and Io1 is read from the fbo copy, which
+* carries the whole Io1.
 Vsupply vdd vsquarer 0
 Xdut vsquarer 0 vin vref nbias pcas io1g fbo fb taila tailb squarer
 Vloop fbo fb 0
@@ -22,7 +22,7 @@ Vloop fbo fb 0
 .control
 dc Vdiff -0.5 0.5 0.005
 let vin_diff = v(diff)
-let io1 = 2*i(vloop)
+let io1 = i(vloop)
 
 * LEAST SQUARES OVER |VIN| <= 0.42 V
 let window = abs(vin_diff) le 0.4201

@@ -11,7 +11,7 @@ xbench vdd drive pdrive iout converter
 Vsense iout sense 0
 xload sense 0 load
 
-* replica of the squarers' feedback diode, to read Io1/2 from its voltage
+* replica of the squarers' feedback diode, to read Io1 from its voltage
 Ireplica 0 replica 1u
 XMreplica1 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica2 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -23,12 +23,22 @@ XMreplica7 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 
 XMreplica8 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica9 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMreplica10 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica11 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica12 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica13 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica14 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica15 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica16 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica17 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica18 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica19 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMreplica20 replica replica 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * trapezoidal integration rings from step to step in currents read through 0 V sources
 .options method=gear
 
 .control
-dc Ireplica 0.02u 4u 0.02u
+dc Ireplica 0.04u 8u 0.04u
 wrdata replica.txt v(replica)
 let supply_level = v(vdd)[0]
 set supply = $&supply_level

@@ -1,14 +1,22 @@
 .subckt combiner vdd vss io1g1 fb2 iout pbias nbias pcas pdh pdl
 
 * PMOS COPY OF SQUARER-1 IO1
-XMcp1 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit, eight make 2 Io1
-XMcp2 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp3 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp4 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp5 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp6 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp7 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
-XMcp8 pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ collector unit
+XMcp1A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit, eight make 2 Io1
+XMcp1B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp2A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp2B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp3A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp3B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp4A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp4B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp5A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp5B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp6A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp6B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp7A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp7B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XMcp8A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
+XMcp8B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
 XMpc1 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector cascode unit, eight against the collector's four, so pin matches its inner node
 XMpc2 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XMpc3 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
@@ -19,7 +27,7 @@ XMpc7 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 
 XMpc8 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 
 * NMOS COPY OF SQUARER-2 IO2
-XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback-diode unit of the core, twenty against its ten make Io2 from Io2/2
+XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback-diode unit of the core, twenty against its twenty copy Io2
 XMsk2 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XMsk3 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XMsk4 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit

@@ -35,7 +35,7 @@ XTB1 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.5
 XTB2 tailb nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ second unit, IB_t = 2 uA
 
 * CURRENT FEEDBACK
-XFD1 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback diode unit 1 of 10, Io1/2 in all, 0.1 to 0.8 uA a unit, gm/ID 18 to 12 (L = 16 row, gmid_nfet_01v8_tt); 2/16 is the one copy unit of the core
+XFD1 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback diode unit 1 of 20, the whole Io1, 0.1 to 0.4 uA a unit, gm/ID 18 to 12 (L = 16 row, gmid_nfet_01v8_tt); 2/16 is the one copy unit of the core
 XFD2 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD3 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD4 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
@@ -45,7 +45,17 @@ XFD7 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4
 XFD8 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD9 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
 XFD10 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XFA1 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail a: 18 against 10 diode units fed Io1/2 is m = 0.9
+XFD11 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD12 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD13 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD14 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD15 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD16 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD17 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD18 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD19 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFD20 fb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+XFA1 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit 1 of 18 on tail a: 18 against 20 diode units is m = 0.9
 XFA2 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA3 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 XFA4 taila fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
@@ -85,20 +95,32 @@ XFB18 tailb fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 
 * IO1 COLLECTOR
 * lvt units keep io1g about 0.6 V below vdd. Regular pfet_01v8 units (Vth near 1 V) put it
 * 1.1 V below and push the small devices into triode beyond |Vin| of 0.3 V.
-XP1 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit, 216 um^2 for the 1:4 and 2:1 copies, Vth near 0.45 V at L = 12 (gmid_pfet_01v8_lvt_tt)
-XP2 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
-XP3 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
-XP4 collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ shared collector unit
+XP1A collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ shared collector unit, two 12/16 fingers on one drain, 384 um^2 for the 1:1 and 2:1 copies, Vth near 0.45 V (gmid_pfet_01v8_lvt_tt); 30/20 units took wake-up at ff_hot to 23 us
+XP1B collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XP2A collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ shared collector unit
+XP2B collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XP3A collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ shared collector unit
+XP3B collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XP4A collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ shared collector unit
+XP4B collector_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
 XPC1 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ wide-swing cascode, unit 1 of 4, gm/ID near 15 at 8 uA (gmid_pfet_01v8_tt, L = 1)
 XPC2 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XPC3 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XPC4 io1g pcas collector_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 
-* IO1/2 COPY
-* Io1/2 rather than Io1/4 into the diode halves the fb gate area a unit of current must
-* charge, which took the wake-up at ss_cold from 22.5 to 16.5 us.
-XQ1 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ two collector units make Io1/2
-XQ2 copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18 L=12 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ copy unit
+* IO1 COPY
+* The whole Io1 goes into the feedback diode. A 1:1 copy matches better than the 2:4 one, the
+* twenty diode units average their own offsets, and the fb gates charge twice as fast.
+XQ1A copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ four collector units copy the whole Io1
+XQ1B copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XQ2A copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ copy unit
+XQ2B copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XQ3A copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ copy unit
+XQ3B copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+XQ4A copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ copy unit
+XQ4B copy_drain io1g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
 XQC1 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one cascode unit a copy unit, same drain voltage as the collector
 XQC2 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
+XQC3 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
+XQC4 fbo pcas copy_drain vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 .ends

@@ -8,11 +8,11 @@ PAIR_W, PAIR_L = 2.0, 13.0    # each half of a series pair unit
 TAIL_W, TAIL_L = 8.0, 8.0
 TAIL_UNITS = 2               # per tail
 FEEDBACK_W, FEEDBACK_L = 2.0, 16.0
-DIODE_UNITS = 10
+DIODE_UNITS = 20
 SINK_UNITS = 18              # per tail
-COLLECTOR_W, COLLECTOR_L = 18.0, 12.0
+COLLECTOR_W, COLLECTOR_L = 12.0, 16.0   # each finger; a unit is two fingers about a shared drain
 COLLECTOR_UNITS = 4
-COPY_UNITS = 2               # Io1/2 into the feedback diode
+COPY_UNITS = 4               # the whole Io1 into the feedback diode
 CASCODE_W, CASCODE_L = 6.0, 1.0
 FEEDBACK_ROW_UNITS = 10
 
@@ -196,23 +196,27 @@ def pair_rows(index):
 
 # FEEDBACK ROWS
 # Every row is mirrored about the common centre, so each tail's sinks share the diode's
-# centroid whatever the split; the diode row sits in the middle of the block.
+# centroid whatever the split; the diode rows sit in the middle of the block.
 def feedback_rows(index):
     fb, tail_a, tail_b = f"fb{index}", f"t{index}a", f"t{index}b"
     diode = single(FEEDBACK_W, FEEDBACK_L, fb, fb, "vss")
     sinks = {"A": single(FEEDBACK_W, FEEDBACK_L, fb, tail_a, "vss"),
              "B": single(FEEDBACK_W, FEEDBACK_L, fb, tail_b, "vss")}
     halves = ["A" if step % 2 == 0 else "B" for step in range(SINK_UNITS)]
-    sides = (FEEDBACK_ROW_UNITS - DIODE_UNITS) // 2
+    full_rows, remainder = divmod(DIODE_UNITS, FEEDBACK_ROW_UNITS)
+    diode_rows = [[diode] * FEEDBACK_ROW_UNITS for _ in range(full_rows)]
+    rest = halves
+    if remainder:
+        sides = (FEEDBACK_ROW_UNITS - remainder) // 2
+        diode_half, rest = halves[:sides], halves[sides:]
+        diode_rows.append([sinks[u] for u in diode_half] + [diode] * remainder + [sinks[u] for u in reversed(diode_half)])
     per_half = FEEDBACK_ROW_UNITS // 2
-    diode_half, rest = halves[:sides], halves[sides:]
-    diode_row = [sinks[u] for u in diode_half] + [diode] * DIODE_UNITS + [sinks[u] for u in reversed(diode_half)]
     rows = []
     while rest:
         half, rest = rest[:per_half], rest[per_half:]
         rows.append([sinks[u] for u in half + list(reversed(half))])
     middle = len(rows) // 2
-    return rows[:middle] + [diode_row] + rows[middle:]
+    return rows[:middle] + diode_rows + rows[middle:]
 
 
 # TAIL ROW
@@ -223,23 +227,29 @@ def tail_row():
 
 
 # COLLECTOR AND CASCODE ROWS
+# The collector and copy units of both squarers fill a square array in which every kind of
+# unit meets each row and each column once, so all four share the array's centre.
+PMOS_PATTERN = [[0, 1, 2, 3], [3, 2, 1, 0], [1, 0, 3, 2], [2, 3, 0, 1]]
+
+
 def pmos_rows():
-    half = [2 if step % 2 == 0 else 1 for step in range(COLLECTOR_UNITS)] + ["q1", "q2"] * (COPY_UNITS // 2)
-    order = half + list(reversed(half))
-    collectors, cascodes = [], []
-    for item in order:
-        index = item if isinstance(item, int) else int(item[1])
-        drain = f"collector_drain{index}" if isinstance(item, int) else f"copy_drain{index}"
-        cascode_drain = f"io1g{index}" if isinstance(item, int) else f"fbo{index}"
-        collectors.append(single(COLLECTOR_W, COLLECTOR_L, f"io1g{index}", drain, "vdd"))
-        cascodes.append(single(CASCODE_W, CASCODE_L, "pcas", cascode_drain, drain))
-    dummy = single(COLLECTOR_W, COLLECTOR_L, "vdd", "vdd", "vdd")
-    return [dummy] + collectors + [dummy], cascodes
+    kinds = [("collector", 1), ("collector", 2), ("copy", 1), ("copy", 2)]
+    rows, cascodes = [], []
+    for pattern in PMOS_PATTERN:
+        row = []
+        for kind, index in (kinds[entry] for entry in pattern):
+            drain = f"{kind}_drain{index}"
+            cascode_drain = f"io1g{index}" if kind == "collector" else f"fbo{index}"
+            row.append((COLLECTOR_W, COLLECTOR_L, ["vdd", drain, "vdd"], [f"io1g{index}"] * 2))
+            cascodes.append(single(CASCODE_W, CASCODE_L, "pcas", cascode_drain, drain))
+        dummy = (COLLECTOR_W, COLLECTOR_L, ["vdd", "vdd", "vdd"], ["vdd", "vdd"])
+        rows.append([dummy] + row + [dummy])
+    return rows, cascodes
 
 
 def check_counts():
-    assert SINK_UNITS % 2 == 0 and (FEEDBACK_ROW_UNITS - DIODE_UNITS) % 2 == 0 and DIODE_UNITS <= FEEDBACK_ROW_UNITS
-    assert COLLECTOR_UNITS % 2 == 0 and COPY_UNITS % 2 == 0 and TAIL_UNITS % 2 == 0
+    assert SINK_UNITS % 2 == 0 and (FEEDBACK_ROW_UNITS - DIODE_UNITS % FEEDBACK_ROW_UNITS) % 2 == 0
+    assert COLLECTOR_UNITS == COPY_UNITS == len(PMOS_PATTERN) and TAIL_UNITS % 2 == 0
 
 
 def build(path):
@@ -267,7 +277,8 @@ def build(path):
     well_bottom = nmos_top + RING_CLEARANCE + 1.5
     y = well_bottom + RING_CLEARANCE + TAP_W
     y = core.row("cascodes", y, cascodes, 0.0, pmos=True)
-    y = core.row("collectors", y, collectors, 0.0, pmos=True, lvt=True)
+    for number, row in enumerate(collectors):
+        y = core.row(f"collectors{number}", y, row, 0.0, pmos=True, lvt=True)
     pmos_top = y
     pmos_gaps = core.gaps[len(nmos_gaps) + 1:-1]
 
