@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 2  # ngspice runs at a time
 
-.PHONY: sweep test pytest signoff tables crossings layout datasheet yield
+.PHONY: sweep test pytest signoff tables crossings layout datasheet yield groups
 
 # Python packages, installed once from requirements.txt
 SETUP := build/requirements.done
@@ -48,6 +48,16 @@ yield: $(SETUP) layout
 	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/yield.md' || echo ' with uncommitted changes')" > $(YIELD_RUN)/$$corner.commit; \
 	done
 	$(PYTHON) scripts/yield.py $(YIELD_RUN) signoff/legexpo.toml doc/yield.md
+
+# each device group's share of the output's mismatch at tt, on the schematics because the bench
+# finds devices by name, and the model's sigma against the tt samples of make yield
+GROUPS_RUN = build/groups
+groups: $(SETUP)
+	mkdir -p $(GROUPS_RUN)
+	rm -f $(GROUPS_RUN)/groups.commit
+	signoff sim signoff/legexpo.toml groups --corner tt --schematic --out $(GROUPS_RUN)/run
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/mismatch_groups.md' || echo ' with uncommitted changes')" > $(GROUPS_RUN)/groups.commit
+	$(PYTHON) scripts/mismatch_table.py $(GROUPS_RUN)/run $(YIELD_RUN) doc/mismatch_groups.md
 
 # the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout

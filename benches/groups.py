@@ -34,16 +34,16 @@ GROUPS = [
     ("tail sinks", "squarer", r"XT[AB]\d"),
     ("feedback diode", "squarer", r"XFD\d+"),
     ("feedback sinks", "squarer", r"XF[AB]\d+"),
-    ("Io1 collector", "squarer", r"XP\d+|XPC\d+"),
-    ("Io1/2 copy", "squarer", r"XQ\d+|XQC\d+"),
-    ("2x copy of Io1", "combiner", r"XMcp\d+|XMpc\d+"),
+    ("Io1 collector", "squarer", r"XP\d+[AB]?|XPC\d+"),
+    ("Io1 copy", "squarer", r"XQ\d+[AB]?|XQC\d+"),
+    ("2x copy of Io1", "combiner", r"XMcp\d+[AB]?|XMpc\d+"),
     ("Io2 sink", "combiner", r"XMsk\d+|XMnc\d+"),
     ("Io2 sink cascode bias", "combiner", r"XMb\w+"),
     ("combiner output", "combiner", r"XMo"),
     ("followers", "ladder", r"XMfollow_\w+"),
     ("follower sources", "ladder", r"XMsource_\w+"),
     ("string", "ladder", r"XR\d+"),
-    ("replica and string regulator", "ladder", r"XMfeed|XMdiode_\w+|XMcopy\w*|XMreturn\w*|XMshunt\w*"),
+    ("replica and string regulator", "ladder", r"XMfeed\w*|XMdiode\w*|XMcopy\w*|XMreturn\w*|XMshunt\w*"),
     ("input-level servo", "ladder", r"XMsense\w*|XMload\w*|XMdrive|XMfloor\w*|XMservo_diode\d+"),
     ("low-end clamp", "ladder", r"XMclamp\w*|XMlimit\w*"),
     ("bias lines", "bias", r"XMref|XMnp|XMp|XMnc|XMc|XMsw"),
@@ -156,7 +156,8 @@ def sensitivity_deck(pre, lines, groups, chunk, worker):
         for index, group in enumerate(groups):
             if RESISTOR.fullmatch(group[0][3]):
                 node, other = group[0][4][0], group[0][4][1]
-                control.append(f"let drop{index} = v({node}__s{index}) - v({other})")
+                across = f"v({node}__s{index})" + ("" if other == "0" else f" - v({other})")
+                control.append(f"let drop{index} = {across}")
                 drops.append(f"drop{index}")
         if drops:
             control.append("wrdata drops.txt " + " ".join(drops))
@@ -208,15 +209,16 @@ def group_sigmas(base, steps, sizes, sigmas, drops, names):
     """Sigma of Iout in dB at each level, for each group, from the response of each set of N
     identical devices to a common step: each device moves Iout by 1/N of it, so the set adds
     (response sigma)^2 / N to the variance. A resistor's step is a series voltage, taken as a
-    share of the voltage across it."""
+    share of the voltage across it. Each set's own one-sigma move is kept with its sign, so
+    that figures spanning two levels (the span) can be summed."""
     variance, each = {}, []
     for index, name in enumerate(names):
         response = (to_db(steps[index]) - to_db(base)) / STEP_V
         if drops is not None and index in drops:
             response = response * np.asarray(drops[index])
-        share = response**2 * sigmas[index] ** 2 / sizes[index]
-        variance[name] = variance.get(name, 0.0) + share
-        each.append(np.sqrt(share))
+        signed = response * sigmas[index] / math.sqrt(sizes[index])
+        variance[name] = variance.get(name, 0.0) + signed**2
+        each.append(signed)
     return {name: np.sqrt(value) for name, value in variance.items()}, each
 
 

@@ -225,3 +225,62 @@ def load(path):
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: unreadable ({error})") from None
     return Converter.read(table)
+
+
+# MISMATCH
+# Each set of identical devices moves the output in dB by its own one-sigma vector over the
+# control levels, drawn once for all levels. The sets are independent, so a figure that is a
+# linear combination of levels (one level, or the span) has the root sum of the set's moves.
+@dataclass
+class Mismatch:
+    levels: tuple  # V
+    moves: np.ndarray  # dB, one row a set, one column a level
+    groups: list  # group of each set
+
+    def _weights(self, weights):
+        weights = np.asarray(weights, dtype=float)
+        if weights.shape != (len(self.levels),):
+            raise ValueError(f"weights must have one value a level ({len(self.levels)})")
+        return weights
+
+    def sigma_db(self, weights):
+        """Sigma of sum(weights x output in dB at each level)."""
+        return float(np.sqrt(np.sum((self.moves @ self._weights(weights)) ** 2)))
+
+    def column(self, level):
+        if level not in self.levels:
+            raise ValueError(f"no mismatch moves at {level} V")
+        return self.levels.index(level)
+
+    def sigma_level_db(self, level):
+        weights = np.zeros(len(self.levels))
+        weights[self.column(level)] = 1.0
+        return self.sigma_db(weights)
+
+    def sigma_span_db(self):
+        """Sigma of the span, output at the top level less output at the bottom one."""
+        weights = np.zeros(len(self.levels))
+        weights[0], weights[-1] = -1.0, 1.0
+        return self.sigma_db(weights)
+
+    def shares(self, level):
+        """Variance share of each group at one level, largest first."""
+        column = self.column(level)
+        total = float(np.sum(self.moves[:, column] ** 2))
+        found = {}
+        for group, move in zip(self.groups, self.moves[:, column]):
+            found[group] = found.get(group, 0.0) + move**2 / total
+        return dict(sorted(found.items(), key=lambda item: -item[1]))
+
+    @classmethod
+    def read(cls, table, levels=LEVELS):
+        if not isinstance(table, dict) or not isinstance(table.get("sets"), list) or not table["sets"]:
+            raise ValueError("mismatch: no list of device sets")
+        moves, groups = [], []
+        for index, entry in enumerate(table["sets"]):
+            where = f"mismatch set {index}"
+            if not isinstance(entry, dict) or not isinstance(entry.get("group"), str):
+                raise ValueError(f"{where}: no group")
+            moves.append(_vector(entry, "sigma_db", where, len(levels)))
+            groups.append(entry["group"])
+        return cls(tuple(levels), np.vstack(moves), groups)

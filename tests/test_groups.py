@@ -50,7 +50,7 @@ def test_identical_parallel_devices_share_a_set():
 
 
 def test_groups_follow_block_and_name():
-    assert groups.group_of("xbench.xdut.xcore.xsq2.xq1", "squarer", "XQ1") == "Io1/2 copy, squarer 2"
+    assert groups.group_of("xbench.xdut.xcore.xsq2.xq1", "squarer", "XQ1") == "Io1 copy, squarer 2"
     assert groups.group_of("xbench.xdut.xladder.xr7", "ladder", "XR7") == "string"
     assert groups.group_of("xbench.xdut.xladder.xmshunt_off", "ladder", "XMshunt_off") == "replica and string regulator"
     assert groups.group_of("xbench.xdut.xcombiner.xmoffn", "combiner", "XMoffn") == groups.OTHER
@@ -72,6 +72,8 @@ def test_group_sigma_known_answer():
     sigma, each = groups.group_sigmas(base, [step], [4], [1e-3], None, ["a"])
     assert sigma["a"] == pytest.approx([0.1, 0.1])
     assert each[0] == pytest.approx([0.1, 0.1])
+    _, each = groups.group_sigmas(base, [base * 10 ** (-0.1 / 20)], [4], [1e-3], None, ["a"])
+    assert each[0] == pytest.approx([-0.1, -0.1])
 
 
 def test_group_sigma_adds_sets_in_root_sum_and_scales_resistors():

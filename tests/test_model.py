@@ -146,3 +146,36 @@ def test_missing_or_unreadable_file_fails(tmp_path):
         legexpo.load(tmp_path / "model.json")
     (tmp_path / "model.json").write_text(json.dumps(parameters()))
     assert legexpo.load(tmp_path / "model.json").iout(0.6) == pytest.approx(1.45e-6, rel=1e-9)
+
+
+# MISMATCH
+def mismatch_table():
+    return {"sets": [{"group": "a", "sigma_db": [0.3, 0.0, -0.1]},
+                     {"group": "b", "sigma_db": [0.4, 0.1, 0.1]},
+                     {"group": "a", "sigma_db": [0.0, 0.2, 0.0]}]}
+
+
+def test_mismatch_sigma_known_answers():
+    found = legexpo.Mismatch.read(mismatch_table())
+    assert found.sigma_level_db(0.3) == pytest.approx(0.5)
+    assert found.sigma_level_db(0.6) == pytest.approx(math.sqrt(0.05))
+    # span moves: -0.4 and -0.3 and 0: the signs of a set's two ends count
+    assert found.sigma_span_db() == pytest.approx(0.5)
+
+
+def test_mismatch_shares_largest_first_in_either_order():
+    for sets in (mismatch_table()["sets"], list(reversed(mismatch_table()["sets"]))):
+        shares = legexpo.Mismatch.read({"sets": sets}).shares(0.3)
+        assert list(shares) == ["b", "a"]
+        assert shares["b"] == pytest.approx(0.64)
+
+
+def test_mismatch_refuses_garbled_tables():
+    with pytest.raises(ValueError):
+        legexpo.Mismatch.read({"sets": []})
+    with pytest.raises(ValueError):
+        legexpo.Mismatch.read({"sets": [{"group": "a", "sigma_db": [0.1, 0.2]}]})
+    with pytest.raises(ValueError):
+        legexpo.Mismatch.read({"sets": [{"sigma_db": [0.1, 0.2, 0.3]}]})
+    with pytest.raises(ValueError):
+        legexpo.Mismatch.read(mismatch_table()).sigma_level_db(0.45)
