@@ -115,10 +115,10 @@ XMstring_sw string_foot pdl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad
 * FOLLOWERS
 * Each pfet_01v8_lvt sits in its own n-well tied to its source. The fourth one shifts the
 * clamp tap for the low-end clamp.
-XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 72 um^2 for a 1.2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (gmid_pfet_01v8_lvt_tt); 8/16 added 1.3 us of wake-up at tt
-XMfollow_tap1 vss tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the control follower
-XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the control follower
-XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=6 L=12 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched, drains into the limit diode
+XMfollow_ctrl ctrl_foot vctrl vc vc sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 32 um^2 for a 2 mV offset, 0.14 to 1.4 uA over the range at tt, gm/ID 12 at 0.9 V control (L = 6 row, gmid_pfet_01v8_lvt_tt); larger followers slowed vc after the wake-up overshoot (failure note follower-area-wake)
+XMfollow_tap1 vss tap1 vr1 vr1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_tap2 vss tap2 vr2 vr2 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the control follower
+XMfollow_clamp limit_gate clamp_tap clamp_source clamp_source sky130_fd_pr__pfet_01v8_lvt W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched, drains into the limit diode
 
 * FOLLOWER CURRENT SOURCES
 XMsource_ctrl0 vc sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ W/L 4 a branch keeps the vr2 source saturated at 1.62 V and 70 C, where the servo lifts vr2 to 1.46 V at 0.3 V control; 72 um^2 a unit, because a mismatch of the branch currents moves the shifts
@@ -157,7 +157,7 @@ XMlimit_diode5 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=
 XMlimit_diode6 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_diode7 limit_gate limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit diode unit
 XMlimit_extra_gate ctrl_foot ctrl_foot extra_mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off at the 60 mV of an unlimited follower, on once the limiter holds it
-XMlimit_extra extra_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of an nbias unit more sink, so vc comes down from the servo's wake-up overshoot across the pair gates; at half a unit the clamp no longer holds vc and the output folds back at ss_cold
+XMlimit_extra extra_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.1 uA more sink, so vc falls at 0.15 V/us after a wake-up overshoot
 XMlimit_ctrl0 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nine units against eight, small gates so limit_gate follows the wake-up
 XMlimit_ctrl1 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit
 XMlimit_ctrl2 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ limit unit

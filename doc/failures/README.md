@@ -22,3 +22,8 @@ One note for each failure met while building the converter, with its cause and f
 | [servo-rail](servo-rail.md) | ladder |
 | [model-square-law-edge](model-square-law-edge.md) | model |
 | [clamp-tap-hot](clamp-tap-hot.md) | ladder |
+| [wake-output-spike](wake-output-spike.md) | combiner |
+| [low-end-mismatch](low-end-mismatch.md) | squarer, combiner, ladder |
+| [replica-feed-density](replica-feed-density.md) | ladder |
+| [collector-area-wake](collector-area-wake.md) | squarer, combiner |
+| [follower-area-wake](follower-area-wake.md) | ladder |
