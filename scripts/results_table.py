@@ -43,18 +43,23 @@ def values_of(path):
     return found
 
 
+def margin(row, value):
+    """How far a value lies inside its row's limits; negative outside."""
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+
+
 def worst(row, values):
-    pick = min if "min" in row else max
-    return pick(value for _, value in values)
+    return min((value for _, value in values), key=lambda value: margin(row, value))
 
 
 def met(row, value):
-    return value >= row["min"] if "min" in row else value <= row["max"]
+    return margin(row, value) >= 0
 
 
 def limit(row):
-    bound = row["min"] if "min" in row else row["max"]
-    return f"{'at least' if 'min' in row else 'at most'} {bound:g} {row['unit']}"
+    bounds = [f"at least {row['min']:g}"] if "min" in row else []
+    bounds += [f"at most {row['max']:g}"] if "max" in row else []
+    return f"{' and '.join(bounds)} {row['unit']}"
 
 
 def status(row, values, pending):
