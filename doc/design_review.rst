@@ -121,16 +121,74 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Each squarer's law has an edge past which the curvature falls to a fitted share of c, both from a range run with the lower tail held at its converter level. IB' and c are fitted on the ladder's levels, weighted by the relative error they cause in 2 Io1 - Io2 (failure note model-square-law-edge).
      - model bench at every corner and at the crossings; row model_error; model tests.
 
+Review of the drawn converter
+-----------------------------
+
+The drawn converter (extracted core, commit 206acc3) was then run in a fresh clone, with 30 mismatch samples of a draw other than the project's seeds and at crossings the project does not run, and the plan's new sections were read again. The lines below are those cases and the ones met while fixing them. Unless a line says otherwise, figures come from ``make signoff`` on commit 0ca1b4d, extracted core with the schematic of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Under mismatch the output at 0.3 V spread by 1.50 dB (sigma, 30 samples), so span ran from 19.3 to 25.0 dB and deviation from 1.1 to 2.5 dB, and 5 of 30 samples missed. The mismatch row looked only at 0.6 V, where the sigma is 0.29 dB. At 0.3 V each 1% of either squarer's current moves the output by about 0.9 dB, and a collector unit's error reaches it 1.82 times through the current feedback.
+     - binding rows for every part
+     - Group by group shares found first (groups bench, failure note low-end-mismatch). Levers without gate area first: the whole Io1 into a twenty-unit feedback diode, the replica's feed as narrow strings into four units, wider string units. Then area where wake-up allowed it: collector units and copies of two 12/16 fingers, 12/6 follower sources. The sigma at 0.3 V fell from 1.39 to about 1.05 dB (groups bench, schematic). The 0.7 dB aim is not reached: the larger steps tried broke wake-up or the servo margin, and the deviation row misses on 1 of 30 samples (2.13 dB, pending).
+     - span_samples and deviation_samples rows (30 samples at tt); ``make yield`` (doc/yield.md); ``make groups`` (doc/mismatch_groups.md); mismatch row (0.19 dB).
+   * - Every wake-up sent 54 to 88 uA into iout for about 1 us, because the collector gates start near vss and the combiner's copies passed the collectors' surge.
+     - product hazard, new row
+     - The folded output device has its own gate, held at vdd by a detector on io1g1 while the collectors surge and then ramped down on a 1 pF MIM capacitor (failure note wake-output-spike). The squarers keep the surge that charges their feedback gates.
+     - wake_peak row at every corner: 0.36, 0.12 and 1.65 dB over the larger of the final value and 5 uA.
+   * - A peak limit of 3 dB over the final value would fail at 0.3 V even without the spike, on the second excursion while the servo's overshoot of vc decays.
+     - new row unreachable as first written
+     - The limit is taken over the larger of the final value and 5 uA, over the whole wake-up window. The figure is negative when the peak stays below 5 uA, so the row also has a floor at -3 dB, which only a lost output would break.
+     - wake_peak row.
+   * - The loop-gain rows were judged on the core with an ideal stand-in for the servo and fixed taps.
+     - locked rows judged on a stand-in
+     - The legexpo loop bench builds the converter with the real bias, ladder and combiner, broken only at fbo and fb, one squarer driven at a time. The core's own configuration keeps the core bench for its own row.
+     - loop_gain (0.443 worst, ss_cold) and loop_gain_mismatch (0.445 worst sample); feedback_doubled caught.
+   * - Reaching 0.7 dB by gate area alone would cost wake-up. Collector units of 30/20 gave 0.91 dB but wake-up of 21 to 23 us and a 3.3 dB wake-up peak at ff_hot. Pair units at twice the area gave 1.03 dB, 20.7 us at ss_cold and 44.5 deg of servo margin.
+     - binding wake row against the yield rows
+     - Wake-up budgeted with each resized gate before it was kept (failure notes collector-area-wake and follower-area-wake). The 24 um wide collector strip also broke the LU.3 latch-up rule, so the units are two fingers.
+     - wake row: 13.9, 18.1 and 14.6 us.
+   * - The 12/6 follower sources pulled the servo's output pole down and left 23.5 deg of margin at tt and 0.6 V.
+     - binding row (servo_phase_margin)
+     - The servo's capacitor is 3 pF with a 170 kohm res_high_po zero.
+     - servo row: 54.0, 78.9 and 65.7 deg.
+   * - Larger followers, or a larger extra sink to bring vc down after the wake-up overshoot, let the output fold back at the hot low-supply crossings (0.35 dB at ff, 1.62 V, 70 C), where the clamp is weakest.
+     - met project row (foldback_ff_low_supply)
+     - Followers and the extra sink kept at 4/8 and 0.1 uA.
+     - foldback_ff_low_supply row (0 dB).
+   * - The first rebuild of the replica's feed halved the replica's current and took the span at tt to 14.4 dB, and a wide feed then lost the narrow device's corner tracking (span 19.86 dB at ff_hot).
+     - binding rows
+     - Feed made of the narrow device again, with its width trimmed between the span at ff_hot and the deviation at ss_cold (failure note replica-feed-density).
+     - span (20.14 dB at ff_hot) and deviation (1.91 dB at ss_cold) rows.
+   * - The whole Io1 into the feedback diode adds half of each Io1 to the supply.
+     - binding row (active_power)
+     - Accepted: 69.5 uW at tt against 72 uW, from 62.6 uW.
+     - active_power row.
+   * - ``make sweep`` at tt ended with "some rows miss at tt" although every row at tt was met, because the crossing rows moved from tt miss.
+     - product use
+     - Its last lines list the rows at the chosen corner as met or missed and the misses at moved points apart (scripts/sweep_summary.py).
+     - sweep_summary tests; ``make sweep``.
+   * - No row held the typical part at 0 C or at 1.62 V and 70 C, where it deviates by 2.08 and 2.20 dB and folds back by 0.27 dB.
+     - rows at the crossings
+     - Rows deviation_tt_cold and foldback_tt_hot added. They miss for the voltage scale, as the other crossing rows do, and stand pending.
+     - signoff run; signoff/pending.
+
 Results of the review runs
 --------------------------
 
-All from ``make signoff`` on commit db7eb6b, extracted core with the schematic of the other blocks, unless a line says otherwise.
+All from ``make signoff`` on commit 0ca1b4d, extracted core with the schematic of the other blocks, unless a line says otherwise.
 
 - One squarer, loop closed, swept to +-0.5 V (sqrange, schematic): the largest departure from IB' + c Vin^2 over abs(Vin) up to 0.42 V is 1.15% at tt, 1.75% at ss_cold and 0.66% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.480 V. IB' is 1.70 to 1.73 uA and c is 11.6, 13.0 and 9.6 uA/V^2.
-- Saturation at vctrl = 0.3 and 0.9 V (headroom): least margin 12.6 mV at ss_cold (squarer 1's small device at 0.9 V), 26.5 mV at ss 1.62 V 70 C and 10.4 mV at ff 1.62 V 70 C (the limiter).
-- Combiner copy at 1.62 and 1.98 V into the bench load (combiner, schematic): within 0.38% of 2 Io1 - Io2 over the control range.
-- Power-down with the reference from a PMOS mirror on vdd (pd): 23.1, 21.1 and 26.3 nA.
+- Saturation at vctrl = 0.3 and 0.9 V (headroom): least margin 15.4 mV at ss_cold (a squarer 1 device at 0.9 V), 39.4 mV at ss 1.62 V 70 C and 7.7 mV at ff 1.62 V 70 C.
+- Combiner copy at 1.62 and 1.98 V into the bench load (combiner, schematic): within 0.37% of 2 Io1 - Io2 over the control range.
+- Power-down with the reference from a PMOS mirror on vdd (pd): 13.6, 12.4 and 15.5 nA.
 - Fold-back (sweep from 0 V): 0 dB at the three corners.
-- Servo loop at vctrl = 0.3, 0.6 and 0.9 V (servo): worst margin where the loop regulates 48.9 deg at tt, 59.2 deg at ss_cold and 50.2 deg at ff_hot.
-- Planted faults: feedback_doubled (m = 1.8) is caught by loop_gain, and missing_via by lvs in the core configuration. taps_exchanged, added with the model, fails span on the transistors and model_span on the model's own prediction; its figures are in the datasheet.
-- The crossings are in doc/crossings.md (``make crossings``, commit 087931e, whose circuits equal db7eb6b's).
+- Servo loop at vctrl = 0.3, 0.6 and 0.9 V (servo): worst margin where the loop regulates 54.0 deg at tt, 78.9 deg at ss_cold and 65.7 deg at ff_hot.
+- Planted faults: feedback_doubled (m = 1.8) is caught by loop_gain, and missing_via by lvs in the core configuration. taps_exchanged fails span on the transistors and model_span on the model's own prediction.
+- The crossings are in doc/crossings.md (``make crossings``, at the commits it names). The crossing rows in CI are listed in the results tables and in signoff/pending.

@@ -93,7 +93,7 @@ The curve has its least slope at the low end, where the parabola bottoms out, an
 
 ![Iout after pd falls at 2 us, control at 0.3 and 0.9 V, extracted core](wake.png)
 
-The output settles within 0.5 dB of its final value in the times of the wake row. Note that it first passes a pulse of 54 to 88 uA, about 1 us wide, 2.8 us after pd falls, at both control levels and every corner (wake bench files of the same run). In power-down the collector gates io1g1 and io1g2 leak down to 0.07 and 0.19 V (a wake run at tt that saves those nodes), and they are left unclamped because a clamp to vdd leaves about 20 pF of gates to pull back down at wake-up. When pcas falls the copies conduct fully until the collector has charged its gate. A gain stage biased from iout sees this pulse at every wake-up.
+The output settles within 0.5 dB of its final value in the times of the wake row, with both squarers' Io1 settled too. In power-down the collector gates io1g1 and io1g2 leak down towards vss, and when pcas falls the collectors charge them with tens of uA. That surge also charges the feedback diodes, so it is kept, and the combiner holds its folded output device shut through it: a detector on io1g1 keeps the device's gate at vdd while the collectors run far above their working density, and the gate is then ramped down on a 1 pF capacitor. The largest output over the whole wake-up stays within the wake_peak row, over the larger of the final value and 5 uA. At 0.3 V the output passes a few uA for a few microseconds while the servo's overshoot of vc decays, which the row allows.
 
 ![Iout for a control step from 0.3 to 0.9 V at 2 us and back at 62 us, 1 us edges, extracted core](step.png)
 
@@ -156,7 +156,9 @@ The model tracks a fault as well as the design. With the taps exchanged (taps_ex
 
 ## Mismatch
 
-The mid bench draws 30 fixed-seed mismatch samples of the whole converter at tt and gives the output sigma at vctrl = 0.6 V, untrimmed (mismatch row). The loop bench draws another 30 and gives the worst squarer loop gain (loop_gain_mismatch row). Both figures are in the results table. The model is fitted without mismatch and is not run on the samples.
+At 0.3 V the output is the small difference 2 Io1 - Io2 of two currents each about five times its size, so it carries most of the converter's mismatch. The groups bench (`make groups`, schematic) steps the threshold of every set of identical devices and reads the move of the output, and the model sums those moves with the kit's own mismatch of each device. doc/mismatch_groups.md gives each group's share and the model's sigma of the output at 0.3, 0.6 and 0.9 V and of the span, against 30 samples of the extracted converter.
+
+The mid bench draws 30 fixed-seed samples at tt and gives the sigma at 0.6 V (mismatch row). The sweep_range bench draws 30 samples at tt and holds the span and the deviation of every sample (span_samples and deviation_samples rows), and `make yield` runs it at ss_cold and ff_hot too (doc/yield.md). The loop bench draws 30 samples and gives the worst squarer loop gain (loop_gain_mismatch row).
 
 ## Crossings
 
@@ -172,22 +174,22 @@ These misses stand as project rows on a moved locked corner and in `signoff/pend
 
 ![Core layout, generated from build/gds/core.gds by scripts/plot_layout.py](core_layout.png)
 
-The core is drawn by layout/core.py. Each squarer's pair units sit in two rows of one common-centroid array with series dummies at the row ends, and the two squarers are mirrored about the same centre. The feedback diodes sit in the middle of their rows with the sink units on both sides, and the collector and copy units share one row, both squarers mirrored. It measures 33948 um^2, and its wiring capacitance, well and ring included, is 2923 fF in all (core configuration). The specification binds no area. DRC is clean in KLayout and Magic and LVS matches.
+The core is drawn by layout/core.py. Each squarer's pair units sit in two rows of one common-centroid array with series dummies at the row ends, and the two squarers are mirrored about the same centre. The twenty feedback diode units of each squarer fill the middle two of its feedback rows with the sink units on both sides. The collector and copy units of both squarers fill a square array of four rows in which every kind of unit meets each row and each column once, each unit two fingers on a shared drain. The specification binds no area, and the area and wiring capacitance are those of the core configuration's run. DRC is clean in KLayout and Magic and LVS matches.
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| squarer | two cross-coupled nfet_01v8_lvt pairs, k = 3 (unit 2/26 as two 2/13 in series), 2 uA tail sinks, an Io1 collector of four pfet_01v8_lvt 18/12 under four 6/1 cascode units, an Io1/2 copy of two units into a ten-unit 2/16 feedback diode whose 18-unit copies add 0.9 Io1 to each tail |
+| squarer | two cross-coupled nfet_01v8_lvt pairs, k = 3 (unit 2/26 as two 2/13 in series), 2 uA tail sinks, an Io1 collector of four pfet_01v8_lvt units (two 12/16 fingers each) under four 6/1 cascode units, a 1:1 copy of Io1 into a twenty-unit 2/16 feedback diode whose 18-unit copies add 0.9 Io1 to each tail |
 | core | the two squarers, drawn; fbo and fb of each squarer are separate ports tied at the top level |
-| combiner | eight 18/12 copies of squarer 1's collector (2 Io1) and twenty 2/16 copies of squarer 2's feedback diode (Io2), meeting at an inner node that reaches iout through a common-gate pfet |
+| combiner | eight copies of squarer 1's collector unit (2 Io1) and twenty 2/16 copies of squarer 2's feedback diode (Io2), meeting at an inner node that reaches iout through a common-gate pfet, whose gate is released after the wake-up surge |
 | ladder | res_high_po string whose current comes from the overdrive of a replica of the pair unit, four matched pfet_01v8_lvt followers, the input-level servo that holds the lowest tail near 0.2 V, the low-end clamp, and a switch that keeps the string off without a reference |
 | bias | reference diode behind a series switch, nbias, pbias and pcas lines, power-down buffer and clamps |
 
 ## Not run
 
 - The bias, ladder and combiner blocks are not drawn, so their rows use their schematics with estimated wire loads.
-- The model is not run on the mismatch samples, and its noise is not checked against a transient, since ngspice devices are silent in transient.
+- The model is not run on the mismatch samples. Its mismatch comes from the groups bench on the schematic and is linear, and it is held against the samples in doc/mismatch_groups.md. Its noise is not checked against a transient, since ngspice devices are silent in transient.
 - Noise below 1 Hz and above 1 MHz is not simulated.
 - The step and wake benches run with the control at 0.3 and 0.9 V only.
 - The step bench has no row, so `make signoff` does not run it. Its figures come from `signoff sim` at each corner (`make datasheet` runs it).
