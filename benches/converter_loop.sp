@@ -35,13 +35,14 @@ Itest2 0 fb2 0
 .control
 * SWEEPS
 * One squarer is driven at a time, because the servo couples the two through the common
-* level of the taps and a joint test current would count that coupling in both gains.
-dc Vdrive 0.28 0.92 0.04
+* level of the taps and a joint test current would count that coupling in both gains. The
+* 80 mV step keeps both ends, where the gain is largest, and gives the 40 mV step's figures.
+dc Vdrive 0.28 0.92 0.08
 alter Itest1 dc = 20n
-dc Vdrive 0.28 0.92 0.04
+dc Vdrive 0.28 0.92 0.08
 alter Itest1 dc = 0
 alter Itest2 dc = 20n
-dc Vdrive 0.28 0.92 0.04
+dc Vdrive 0.28 0.92 0.08
 
 * RETURN RATIOS
 let response1 = dc2.i(vfbo1) - dc1.i(vfbo1)
