@@ -56,7 +56,7 @@ groups: $(SETUP)
 	mkdir -p $(GROUPS_RUN)
 	rm -f $(GROUPS_RUN)/groups.commit
 	signoff sim signoff/legexpo.toml groups --corner tt --schematic --out $(GROUPS_RUN)/run
-	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/mismatch_groups.md' || echo ' with uncommitted changes')" > $(GROUPS_RUN)/groups.commit
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/mismatch_groups.md' ':!doc/yield.md' || echo ' with uncommitted changes')" > $(GROUPS_RUN)/groups.commit
 	$(PYTHON) scripts/mismatch_table.py $(GROUPS_RUN)/run $(YIELD_RUN) doc/mismatch_groups.md
 
 # the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
