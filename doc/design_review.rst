@@ -124,7 +124,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 Review of the drawn converter
 -----------------------------
 
-The drawn converter (extracted core, commit 206acc3) was then run in a fresh clone, with 30 mismatch samples of a draw other than the project's seeds and at crossings the project does not run, and the plan's new sections were read again. The lines below are those cases and the ones met while fixing them. Unless a line says otherwise, figures come from ``make signoff`` on commit 0ca1b4d, extracted core with the schematic of the other blocks.
+The drawn converter (extracted core, commit 206acc3) was then run in a fresh clone, with 30 mismatch samples of a draw other than the project's seeds and at crossings the project does not run, and the plan's new sections were read again. The lines below are those cases and the ones met while fixing them. Unless a line says otherwise, figures come from ``make signoff`` on commit cd8792e, extracted core with the schematic of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The drawn converter (extracted core, commit 206acc3) was then run in a fresh clo
      - Covered by
    * - Under mismatch the output at 0.3 V spread by 1.50 dB (sigma, 30 samples), so span ran from 19.3 to 25.0 dB and deviation from 1.1 to 2.5 dB, and 5 of 30 samples missed. The mismatch row looked only at 0.6 V, where the sigma is 0.29 dB. At 0.3 V each 1% of either squarer's current moves the output by about 0.9 dB, and a collector unit's error reaches it 1.82 times through the current feedback.
      - binding rows for every part
-     - Group by group shares found first (groups bench, failure note low-end-mismatch). Levers without gate area first: the whole Io1 into a twenty-unit feedback diode, the replica's feed as narrow strings into four units, wider string units. Then area where wake-up allowed it: collector units and copies of two 12/16 fingers, 12/6 follower sources. The sigma at 0.3 V fell from 1.39 to about 1.05 dB (groups bench, schematic). The 0.7 dB aim is not reached: the larger steps tried broke wake-up or the servo margin, and the deviation row misses on 1 of 30 samples (2.13 dB, pending).
+     - Group by group shares found first (groups bench, failure note low-end-mismatch). Levers without gate area first: the whole Io1 into a twenty-unit feedback diode, the replica's feed as narrow strings into four units, wider string units. Then area where wake-up allowed it: collector units and copies of two 12/16 fingers, 12/6 follower sources. The sigma at 0.3 V fell from 1.39 to 1.07 dB (make groups on cb5f0f4, schematic; 1.00 dB over the 30 samples of make yield on cb5f0f4, extracted core). The 0.7 dB aim is not reached: the larger steps tried broke wake-up or the servo margin, and the deviation row misses on 1 of 30 samples (2.13 dB, pending).
      - span_samples and deviation_samples rows (30 samples at tt); ``make yield`` (doc/yield.md); ``make groups`` (doc/mismatch_groups.md); mismatch row (0.19 dB).
    * - Every wake-up sent 54 to 88 uA into iout for about 1 us, because the collector gates start near vss and the combiner's copies passed the collectors' surge.
      - product hazard, new row
@@ -182,7 +182,7 @@ The drawn converter (extracted core, commit 206acc3) was then run in a fresh clo
 Results of the review runs
 --------------------------
 
-All from ``make signoff`` on commit 0ca1b4d, extracted core with the schematic of the other blocks, unless a line says otherwise.
+All from ``make signoff`` on commit cd8792e, extracted core with the schematic of the other blocks, unless a line says otherwise.
 
 - One squarer, loop closed, swept to +-0.5 V (sqrange, schematic): the largest departure from IB' + c Vin^2 over abs(Vin) up to 0.42 V is 1.15% at tt, 1.75% at ss_cold and 0.66% at ff_hot, and the residual passes 2% at 0.445, 0.430 and 0.480 V. IB' is 1.70 to 1.73 uA and c is 11.6, 13.0 and 9.6 uA/V^2.
 - Saturation at vctrl = 0.3 and 0.9 V (headroom): least margin 15.4 mV at ss_cold (a squarer 1 device at 0.9 V), 39.4 mV at ss 1.62 V 70 C and 7.7 mV at ff 1.62 V 70 C.

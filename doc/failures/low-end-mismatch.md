@@ -10,4 +10,4 @@ Fix, in the order the levers were taken:
 - The whole Io1 goes into a twenty-unit feedback diode through a 1:1 copy, which also charges the fb gates twice as fast.
 - The collector, its copies and the combiner's 2x copy are 384 um^2 a unit (two 12/16 fingers), the follower sources 72 um^2, and the string units are 0.69 um wide.
 
-The groups bench then gives 1.05 dB at 0.3 V and 0.21 dB at 0.6 V (schematic, commit 031307a), and the mid row 0.18 dB. Each further step costs wake-up or servo margin, as the notes on the collector area and the follower area give. What is left is in doc/mismatch_groups.md.
+The groups bench then gives 1.05 dB at 0.3 V and 0.21 dB at 0.6 V (schematic, commit 031307a), and the mid row 0.18 dB. With the followers back at 4/8 (note follower-area-wake) the groups bench gives 1.07 dB at 0.3 V and 0.22 dB at 0.6 V (`make groups` on commit cb5f0f4, schematic), and the 30 samples of the extracted converter 1.00 and 0.19 dB (`make yield` on the same commit), with one of the 30 at tt missing the deviation limit. Each further step costs wake-up or servo margin, as the notes on the collector area and the follower area give. What is left is in doc/mismatch_groups.md.
