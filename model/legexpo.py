@@ -263,13 +263,18 @@ class Mismatch:
         weights[0], weights[-1] = -1.0, 1.0
         return self.sigma_db(weights)
 
+    def group_sigmas_db(self):
+        """Sigma in dB of each group at each level, the root sum of its sets' moves."""
+        found = {}
+        for group, move in zip(self.groups, self.moves):
+            found[group] = found.get(group, 0.0) + move**2
+        return {group: np.sqrt(value) for group, value in found.items()}
+
     def shares(self, level):
         """Variance share of each group at one level, largest first."""
         column = self.column(level)
         total = float(np.sum(self.moves[:, column] ** 2))
-        found = {}
-        for group, move in zip(self.groups, self.moves[:, column]):
-            found[group] = found.get(group, 0.0) + move**2 / total
+        found = {group: float(sigma[column] ** 2 / total) for group, sigma in self.group_sigmas_db().items()}
         return dict(sorted(found.items(), key=lambda item: -item[1]))
 
     @classmethod

@@ -6,8 +6,6 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -36,11 +34,7 @@ def read_groups(folder):
 
 def group_sigmas(mismatch):
     """{group: sigma in dB at each level}, largest at the first level first."""
-    found = {}
-    for group, move in zip(mismatch.groups, mismatch.moves):
-        found[group] = found.get(group, 0.0) + move**2
-    rows = {group: np.sqrt(value) for group, value in found.items()}
-    return dict(sorted(rows.items(), key=lambda item: -item[1][0]))
+    return dict(sorted(mismatch.group_sigmas_db().items(), key=lambda item: -item[1][0]))
 
 
 def sample_sigmas(result):
@@ -73,8 +67,9 @@ def document(mismatch, groups_commit, samples, count, samples_commit):
         "|---|" + "---|" * (len(levels) + 1),
     ]
     total = {level: mismatch.sigma_level_db(level) for level in levels}
+    shares = mismatch.shares(levels[0])
     for group, values in group_sigmas(mismatch).items():
-        lines.append(f"| {group} | " + " | ".join(f"{value:.3f}" for value in values) + f" | {100 * values[0] ** 2 / total[levels[0]] ** 2:.0f}% |")
+        lines.append(f"| {group} | " + " | ".join(f"{value:.3f}" for value in values) + f" | {100 * shares[group]:.0f}% |")
     lines.append("| all | " + " | ".join(f"{total[level]:.3f}" for level in levels) + " | 100% |")
     lines += [
         "",
