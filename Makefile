@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 2  # ngspice runs at a time
 
-.PHONY: sweep test pytest signoff tables crossings layout datasheet yield groups
+.PHONY: sweep test pytest signoff tables crossings scan layout datasheet yield groups
 
 # Python packages, installed once from requirements.txt
 SETUP := build/requirements.done
@@ -63,9 +63,16 @@ groups: $(SETUP)
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 
-# plots and results tables of the datasheet and README, from the last make signoff and a
-# run of the step bench, which no row runs
+# the scale-reference scan at every corner and crossing, outside CI, and its tables in doc/scale_scan.md
+scan: $(SETUP) layout
+	$(PYTHON) scripts/scale_scan.py
+
+# plots and results tables of the datasheet and README, from the last make signoff and runs of
+# the step and power-on benches and of the range sweep over temperature, which no row runs
 datasheet: $(SETUP)
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/legexpo.toml step --corner $$corner --out build/step/$$corner || exit 1; done
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build/step doc
-	$(PYTHON) scripts/results_table.py build/signoff build/step $$(git rev-parse --short HEAD)
+	for corner in tt ss_cold ff_hot; do \
+	  for bench in step poweron; do signoff sim signoff/legexpo.toml $$bench --corner $$corner -j $(JOBS) --out build/$$bench/$$corner || exit 1; done; \
+	done
+	signoff sim signoff/legexpo.toml sweep_range --corner tt --samples 0 --at temp=0,10,20,27,40,50,60,70 -j $(JOBS) --out build/temperature
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build doc
+	$(PYTHON) scripts/results_table.py build/signoff build $$(git rev-parse --short HEAD)

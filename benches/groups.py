@@ -46,7 +46,8 @@ GROUPS = [
     ("replica and string regulator", "ladder", r"XMfeed\w*|XMdiode\w*|XMcopy\w*|XMreturn\w*|XMshunt\w*"),
     ("input-level servo", "ladder", r"XMsense\w*|XMload\w*|XMdrive|XMfloor\w*|XMservo_diode\d+"),
     ("low-end clamp", "ladder", r"XMclamp\w*|XMlimit\w*"),
-    ("bias lines", "bias", r"XMref|XMnp|XMp|XMnc|XMc|XMsw"),
+    ("scale reference", "bias", r"XMthreshold\w+|XMscale\w+"),
+    ("bias lines", "bias", r"XMref|XMpn|XMp|XMnc|XMc|XMsw"),
 ]
 OTHER = "power-down switches and the rest"
 

@@ -4,10 +4,12 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/legexpo.toml"
-CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "ss_cold_reslow", "ff_hot_reshigh"]
+CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "tt_cold_low_supply", "ss_cold_reslow",
+             "ff_hot_reshigh", "ss_hot_reslow", "ff_hot_low_supply_reshigh"]
 BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref"]
 
 # COLUMNS
@@ -32,6 +34,7 @@ COLUMNS = [
 ]
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\w.]+)*): (.*)$")
 SAVED = Path("build/crossings")
+JOBS = 8  # signoff sim runs at a time, one ngspice thread each
 
 
 def figures(output, bench, corner):
@@ -109,12 +112,16 @@ def main(benches):
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     SAVED.mkdir(parents=True, exist_ok=True)
     chosen = [] if benches == ["--table"] else benches or BENCHES
-    for corner in CROSSINGS:
-        for bench in chosen:
-            done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                   "--out", str(SAVED / f"{bench}_{corner}")], capture_output=True, text=True)
-            print(done.stdout, end="", flush=True)
-            (SAVED / f"{bench}_{corner}.txt").write_text(f"commit {run}\n" + done.stdout + done.stderr)
+
+    def simulate(job):
+        bench, corner = job
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+                               "--out", str(SAVED / f"{bench}_{corner}")], capture_output=True, text=True)
+        print(done.stdout, end="", flush=True)
+        (SAVED / f"{bench}_{corner}.txt").write_text(f"commit {run}\n" + done.stdout + done.stderr)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        list(pool.map(simulate, [(bench, corner) for corner in CROSSINGS for bench in chosen]))
     results, commits = {}, set()
     for corner in CROSSINGS:
         for bench in BENCHES:
