@@ -27,3 +27,6 @@ One note for each failure met while building the converter, with its cause and f
 | [replica-feed-density](replica-feed-density.md) | ladder |
 | [collector-area-wake](collector-area-wake.md) | squarer, combiner |
 | [follower-area-wake](follower-area-wake.md) | ladder |
+| [scale-reference-level](scale-reference-level.md) | bias |
+| [bias-wake-kick](bias-wake-kick.md) | bias |
+| [servo-zero-reslow](servo-zero-reslow.md) | ladder |
