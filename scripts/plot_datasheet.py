@@ -81,30 +81,59 @@ def model_against_transistors(spec, doc):
 
 
 # WAKE-UP AND CONTROL STEP
-def wake(spec, doc):
+def levels_against_time(path_of, columns, until_s, edge_us, xlabel, ylim, target):
+    """Iout in dB after an event at both control levels and every corner."""
     figure, axes = new_axes()
     for corner in CORNERS:
         for level in ("0.3", "0.9"):
-            time, (iout, _, _) = read_columns(spec / "wake" / corner / f"wake_{level}.txt", 3)
-            shown = (iout > 1e-9) & (time <= 25e-6)
+            time, (iout, *_) = read_columns(path_of(corner, level), columns)
+            shown = (iout > 1e-9) & (time <= until_s)
             axes.plot(time[shown] * 1e6, curve.to_db(iout[shown]), lw=0.9, label=f"{corner}, vctrl {level} V")
-    axes.axvline(2.0, color="0.6", lw=0.8)
-    axes.set_ylim(-20, 45)
-    axes.set_xlabel("time (us), pd falls at 2 us")
+    axes.axvline(edge_us, color="0.6", lw=0.8)
+    axes.set_ylim(*ylim)
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("Iout (dB re 1 uA)")
-    save(figure, axes, doc / "wake.png")
+    save(figure, axes, target)
 
 
-def step(steps, doc):
+def wake(spec, doc):
+    levels_against_time(lambda corner, level: spec / "wake" / corner / f"wake_{level}.txt", 3, 25e-6, 2.0,
+                        "time (us), pd falls at 2 us", (-20, 45), doc / "wake.png")
+
+
+def step(runs, doc):
     figure, axes = new_axes()
     for corner in CORNERS:
-        time, (iout, *_) = read_columns(steps / corner / "spec/step" / corner / "step.txt", 5)
+        time, (iout, *_) = read_columns(runs / "step" / corner / "spec/step" / corner / "step.txt", 5)
         axes.plot(time * 1e6, curve.to_db(np.maximum(iout, 1e-9)), lw=0.9, label=corner)
     for edge in (2.0, 62.0):
         axes.axvline(edge, color="0.6", lw=0.8)
     axes.set_xlabel("time (us), vctrl 0.3 to 0.9 V at 2 us and back at 62 us")
     axes.set_ylabel("Iout (dB re 1 uA)")
     save(figure, axes, doc / "step.png")
+
+
+def poweron(runs, doc):
+    levels_against_time(lambda corner, level: runs / "poweron" / corner / "spec/poweron" / corner / f"poweron_{level}.txt",
+                        2, 1.0, 20.0, "time (us), supply ramped from 0 V, up at 20 us", (-20, 25), doc / "poweron.png")
+
+
+# LEVEL AGAINST TEMPERATURE
+def temperature(runs, doc):
+    folders = sorted((runs / "temperature/spec/sweep_range").glob("tt_temp_*"), key=lambda path: float(path.name.split("_")[-1]))
+    if len(folders) < 2:
+        raise SystemExit(f"plot_datasheet: fewer than two temperatures in {runs / 'temperature'}")
+    temperatures = [float(folder.name.split("_")[-1]) for folder in folders]
+    levels = np.array([np.interp((0.3, 0.6, 0.9), *curve.read_sweep(folder / "sweep_range.txt")) for folder in folders])
+    figure, axes = new_axes()
+    for column, control in enumerate((0.3, 0.6, 0.9)):
+        axes.plot(temperatures, curve.to_db(levels[:, column]), marker="o", ms=3, label=f"vctrl {control} V")
+    finish(axes, "temperature (C), tt, 1.8 V", "Iout (dB re 1 uA)", [curve.to_db(curve.FLOOR), curve.to_db(curve.CEILING)])
+    save(figure, axes, doc / "temperature.png")
+    print("| Temperature C | Iout at 0.3 V uA | at 0.6 V uA | at 0.9 V uA |")
+    print("|---|---|---|---|")
+    for temperature_c, row in zip(temperatures, levels):
+        print(f"| {temperature_c:g} | " + " | ".join(f"{value * 1e6:.3f}" for value in row) + " |")
 
 
 # OUTPUT NOISE
@@ -123,16 +152,18 @@ def noise(spec, doc, corner="tt"):
     save(figure, axes, doc / "noise.png")
 
 
-def main(spec, steps, doc):
+def main(spec, runs, doc):
     transfer(spec, doc)
     model_against_transistors(spec, doc)
     wake(spec, doc)
-    step(steps, doc)
+    step(runs, doc)
+    poweron(runs, doc)
+    temperature(runs, doc)
     noise(spec, doc)
     return 0
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_datasheet.py SIGNOFF_SPEC_FOLDER STEP_RUNS_FOLDER DOC_FOLDER")
+        sys.exit("usage: plot_datasheet.py SIGNOFF_SPEC_FOLDER RUNS_FOLDER DOC_FOLDER")
     sys.exit(main(*(Path(argument) for argument in sys.argv[1:])))

@@ -128,6 +128,9 @@ MODEL_FIGURES = [
     ("resistor_noise_ratio", "res_high_po .noise against 4kTR"),
 ]
 STEP_FIGURES = [("rise_settle_us", "settling after 0.3 to 0.9 V (us)"), ("fall_settle_us", "settling after 0.9 to 0.3 V (us)")]
+POWERON_FIGURES = [("settle_0p3_us", "power-on, settling after the supply is up, 0.3 V (us)"),
+                   ("settle_0p9_us", "power-on, settling after the supply is up, 0.9 V (us)"),
+                   ("peak_over_db", "power-on, peak over the larger of final and 5 uA (dB)")]
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -174,7 +177,7 @@ def pending_rows():
     return keys
 
 
-def main(run_folder, step_folder, run_name):
+def main(run_folder, runs_folder, run_name):
     runs = [(config, values_of(Path(run_folder) / Path(config).stem / "spec/values.csv")) for config in CONFIGS]
     corner_lines, moved_lines = tables(runs, pending_rows())
     block = "\n".join([
@@ -193,14 +196,16 @@ def main(run_folder, step_folder, run_name):
         replace(ROOT / target, START, END, block)
         print(f"wrote the results of {run_name} into {target}")
     spec = Path(run_folder) / "legexpo/spec"
-    steps = {corner: Path(step_folder) / corner / "spec" for corner in CORNERS}
+    steps = {corner: Path(runs_folder) / "step" / corner / "spec" for corner in CORNERS}
+    powerons = {corner: Path(runs_folder) / "poweron" / corner / "spec" for corner in CORNERS}
     model = "\n".join([
         MODEL_START,
-        f"Printed by the model bench in `make signoff` on commit {run_name}. The control step rows come from "
-        f"`signoff sim` of the step bench at each corner on the same commit, because no row runs it.",
+        f"Printed by the model bench in `make signoff` on commit {run_name}. The control step and power-on rows come from "
+        f"`signoff sim` of the step and power-on benches at each corner on the same commit, because no row runs them.",
         "",
         *figure_lines({corner: spec for corner in CORNERS}, "model", "command.log", MODEL_FIGURES),
         *figure_lines(steps, "step", "post.log", STEP_FIGURES)[2:],
+        *figure_lines(powerons, "poweron", "post.log", POWERON_FIGURES)[2:],
         MODEL_END,
     ])
     replace(ROOT / DATASHEET, MODEL_START, MODEL_END, model)
@@ -210,7 +215,7 @@ def main(run_folder, step_folder, run_name):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: results_table.py SIGNOFF_BUILD_FOLDER STEP_RUNS_FOLDER RUN_NAME")
+        sys.exit("usage: results_table.py SIGNOFF_BUILD_FOLDER RUNS_FOLDER RUN_NAME")
     try:
         sys.exit(main(*sys.argv[1:]))
     except ValueError as error:
