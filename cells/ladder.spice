@@ -184,7 +184,7 @@ XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet
 XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
 XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF, dominant pole of the servo loop
-XRzero servo_zero vss vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 250 kohm, a zero near the crossover; 160 left 42.8 deg at 0.9 V control at ss, 1.62 V, 70 C with res low, and 260 or more drops the 0.3 V margin at ff_hot with res high under 45 deg
+XRzero servo_zero vss vss sky130_fd_pr__res_high_po_0p35 l=230 $ about 240 kohm, a zero near the crossover; 160 left 42.8 deg of servo margin at ss, 1.62 V, 70 C with res low, and 240 left the clamp 42.8 deg at ff_hot with res high
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
 XMfloor_clamp vdd nbias sense_out vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds sense_out near nbias - Vth, about 0.1 V
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
