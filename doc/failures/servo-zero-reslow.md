@@ -6,7 +6,7 @@ A larger XRzero brings the zero down, but the same zero sets the clamp's loop wh
 
 | XRzero length um | Least servo margin deg | Least clamp margin deg |
 |---|---|---|
-| 160 | 42.8 (ss, 1.62 V, 70 C, res low) | 80.7 |
+| 160 | 42.8 (ss, 1.62 V, 70 C, res low) | 80.9 (ss, 1.62 V, 0 C, res low) |
 | 200 | 44.3 (same point) | 70.1 |
 | 220 | 45.1 (same point) | 55.1 (ff, 1.98 V, 70 C, res high) |
 | 230 | 45.4 (same point) | 48.7 (ff, 1.98 V, 70 C, res high) |
