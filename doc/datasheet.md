@@ -1,6 +1,6 @@
 # legexpo datasheet
 
-legexpo is a dB-linear current source for the gain stage of an AGC loop. A control voltage of 0.3 to 0.9 V sets an output current of 0.5 to 5 uA, 20 dB, sourced into the gate of an NMOS mirror. The curve is the quadratic Iout = Imin (1 + u^2), made by two Kimura squarers with local current feedback and a combiner, Iout = 2 Io1 - Io2, with the control mapped so that it approximates an exponential over the range. A res_high_po ladder shifts the control and the two taps Vr1 and Vr2 through matched followers, and its replica of the pair unit makes every tap follow the squarers' voltage scale.
+legexpo is a dB-linear current source for the gain stage of an AGC loop. A control voltage of 0.3 to 0.9 V sets an output current of 0.5 to 5 uA, 20 dB, sourced into the gate of an NMOS mirror. The curve is the quadratic Iout = Imin (1 + u^2), made by two Kimura squarers with local current feedback and a combiner, Iout = 2 Io1 - Io2, with the control mapped so that it approximates an exponential over the range. A res_high_po ladder shifts the control and the two taps Vr1 and Vr2 through matched followers, and its replica of the pair unit makes every tap follow the squarers' voltage scale. A scale reference in the bias block makes every bias current follow the pair unit's K, so that the voltage scale, and with it the span over the fixed control range, holds over process, supply and temperature.
 
 We give three kinds of figure, and each table says which it holds. Extracted means the core's Magic extraction (capacitance only) with the schematic of the bias, ladder and combiner blocks. Schematic means a block bench on the schematic alone. Model means the Python model of model/legexpo.py, fitted at the same corner. Unless a line says otherwise, every figure and plot comes from one `make signoff` on the commit named above each generated table.
 
@@ -105,6 +105,18 @@ The output settles within 0.5 dB of its final value in the times of the wake row
 
 The step bench drives vctrl through 10 kohm from 0.3 to 0.9 V and back, with 1 us edges, and times iout into a band of 0.5 dB around its operating point. The rise at ss_cold is the slow one. After the edge the control follower cuts off and vc is pulled up by its current source alone while the input-level servo sits at its rail, so vc creeps up by about 10 mV/us and slows as it nears its level (step bench traces at ss_cold, same commit). The AGC loop that drives vctrl must therefore be slower than about 30 us at ss_cold.
 
+![Iout while the supply ramps from 0 V to its corner value in 20 us with pd low, control at 0.3 and 0.9 V, extracted core](poweron.png)
+
+The power-on bench ramps vdd from 0 V to its corner value in 20 us with pd held low, and feeds ibias from a PMOS mirror whose diode and copy both sit on the ramping supply. Its ideal 1 uA sink draws from the start, so ibias flows as soon as the copy has headroom, and the times are those of a reference that is up with the supply. The settling times and peaks are in the model table above, counted from the end of the ramp. Power-on has no row. At 0.3 V the output passes about four times its final value for a few microseconds and then dips below a tenth of it before it settles, as the servo's vc overshoots and recovers; the peak stays under 5 uA.
+
+## Level against temperature
+
+![Iout at 0.3, 0.6 and 0.9 V against temperature, tt, 1.8 V, extracted core](temperature.png)
+
+The scale reference holds the span, not the level: every bias current follows K, so the output falls with temperature by about 0.06 dB/K at every control level, while the span stays at 22.3 to 22.4 dB. The table comes from the range sweep at tt, 1.8 V (`make datasheet`).
+
+<!-- temperature table -->
+
 ## Model
 
 The model reads each block's figures from its own runs at the corner (model bench, benches/fit_model.py) and predicts the curve and its noise:
@@ -175,7 +187,9 @@ The model's sigma, summed from the groups' shares (`make groups` on commit cb5f0
 
 The largest shares at 0.3 V are the collector of squarer 1 (15%), the followers (13%) and the pair units of squarer 1 (11%); no group holds a fifth of the variance, so no single resize brings the sigma at 0.3 V to the 0.7 dB that the mismatch work aimed at (doc/failures/low-end-mismatch.md).
 
-The mid bench draws 30 fixed-seed samples at tt and gives the sigma at 0.6 V (mismatch row). The sweep_range bench draws 30 samples at tt and holds the span and the deviation of every sample (span_samples and deviation_samples rows), and `make yield` runs it at ss_cold and ff_hot too (doc/yield.md; on commit cb5f0f4, extracted core, 29 of 30 samples hold both rows at tt, 23 at ss_cold, where the deviation reaches 2.69 dB, and 13 at ff_hot, where the span falls to 18.34 dB; CI gates tt only). The loop bench draws 30 samples and gives the worst squarer loop gain (loop_gain_mismatch row).
+The mid bench draws 30 fixed-seed samples at tt and gives the sigma at 0.6 V (mismatch row). The sweep_range bench draws 30 samples at each of tt, ss_cold and ff_hot and holds the span and the deviation of every sample (span_samples and deviation_samples rows); `make yield` runs the same samples and writes doc/yield.md. The loop bench draws 30 samples and gives the worst squarer loop gain (loop_gain_mismatch row).
+
+<!-- sampled summary -->
 
 ## Crossings
 
@@ -201,7 +215,7 @@ The core is drawn by layout/core.py. Each squarer's pair units sit in two rows o
 | core | the two squarers, drawn; fbo and fb of each squarer are separate ports tied at the top level |
 | combiner | eight copies of squarer 1's collector unit (2 Io1) and twenty 2/16 copies of squarer 2's feedback diode (Io2), meeting at an inner node that reaches iout through a common-gate pfet, whose gate is released after the wake-up surge |
 | ladder | res_high_po string whose current comes from the overdrive of a replica of the pair unit, four matched pfet_01v8_lvt followers, the input-level servo that holds the lowest tail near 0.2 V, the low-end clamp, and a switch that keeps the string off without a reference |
-| bias | reference diode behind a series switch, nbias, pbias and pcas lines, power-down buffer and clamps |
+| bias | scale reference (a regular-Vt diode of 2.8/2 units at the reference current behind a series switch, driving three squarer pair units that make the pbias branch), nbias from a pbias copy, pcas, power-down buffer and clamps |
 
 ## Not run
 
