@@ -149,7 +149,7 @@ def document(results, rows):
         "",
         f"Every figure comes from signoff sim of the {BENCH} bench on mismatch samples of fixed seeds "
         f"(1 to {max(max(result['samples']) for result in results.values())}) at each corner, simulated on {source_text}.",
-        "CI holds both rows at tt only. The runs at ss_cold and ff_hot are made here and gate nothing.",
+        "CI holds both rows at all three corners on the same seeds, so this table repeats its samples in one place.",
         "",
         "## Samples that hold each row",
         "",
