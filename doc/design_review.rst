@@ -182,7 +182,7 @@ The drawn converter (extracted core, commit 206acc3) was then run in a fresh clo
 Review of the scale reference
 -----------------------------
 
-The review of the yield work found that the span follows the squarers' voltage scale over temperature and that the sampled rows ran at tt only. The plan for a scale reference was read with its three budgets (current from the reference input alone, 2.5 uW at tt, about 1 us of start-up at ss_cold), and every candidate was scanned before any was built (doc/scale_scan.md). The reference was then worked through the crossings, the headroom at 1.62 V and 0 C, the servo and the clamp, wake-up and power-down. Unless a line says otherwise, figures come from ``make signoff`` on the commit named in the README's results, extracted core with the schematic of the other blocks.
+The review of the yield work found that the span follows the squarers' voltage scale over temperature and that the sampled rows ran at tt only. The plan for a scale reference was read with its three budgets (current from the reference input alone, 2.5 uW at tt, about 1 us of start-up at ss_cold), and every candidate was scanned before any was built (doc/scale_scan.md). The reference was then worked through the crossings, the headroom at 1.62 V and 0 C, the servo and the clamp, wake-up and power-down. Unless a line says otherwise, figures come from ``make signoff`` on commit 5496ad6 (CI on a fresh clone), extracted core with the schematic of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The review of the yield work found that the span follows the squarers' voltage s
      - Covered by
    * - The span follows the voltage scale over temperature: 17.6 dB at ss, 1.62 V, 70 C, 19.1 dB at tt, 70 C, and 2.66 dB of deviation at ff, 1.98 V, 0 C. The control range is fixed in volts while Vn goes as sqrt(IB/K), and no tap pair reaches these crossings.
      - rows at the crossings
-     - A scale reference makes every bias line follow K, IB = K V0^2/2 on the pair unit, with V0 the gap between a regular-Vt diode at the reference current and the lvt threshold. Span is 22.0 to 22.6 dB and deviation 1.50 to 1.81 dB at every corner and crossing (sweep_range at thirteen points).
+     - A scale reference makes every bias line follow K, IB = K V0^2/2 on the pair unit, with V0 the gap between a regular-Vt diode at the reference current and the lvt threshold. Span is 22.0 to 22.6 dB and deviation 1.50 to 1.82 dB at every corner and crossing (this run and ``make crossings`` on 3279ece).
      - span, deviation and fold-back rows at the three corners and the crossing rows, all met; ``make crossings``; ``make scan``.
    * - V0 = Iref R ties Vn to the res_high_po corner, about 15%.
      - binding rows at the locked corners
@@ -202,7 +202,7 @@ The review of the yield work found that the span follows the squarers' voltage s
      - ``make scan``; ``make crossings`` (ss_cold_reslow, ff_hot_reshigh, ss_hot_reslow, ff_hot_low_supply_reshigh).
    * - The windows of bias current in which span and deviation both hold are about plus or minus 8% wide, and ff needs about 9% more current than ss at the same temperature. A current that only cancels mobility's temperature coefficient misses that process spread, and a fixed bandgap V0 keeps less margin than the threshold gap.
      - choice of candidate
-     - The threshold difference keeps every corner at least 6% inside its window. Its diode runs at 2.8/2, two in series and two branches, for 1 mV of offset.
+     - The threshold difference keeps every corner 6.8% inside its window at its best tt scale, against 4.9% at best for a fixed V0 and 2.4% for the mobility law. Its diode runs at 2.8/2, two in series and two branches, for about 1% of sigma in the bias current.
      - ``make scan`` (doc/scale_scan.md).
    * - The sampled span and deviation rows ran at tt only.
      - binding rows for every part
@@ -214,20 +214,20 @@ The review of the yield work found that the span follows the squarers' voltage s
      - active_power, 71.14 uW at tt.
    * - nbias and the tails wait for the reference, so its start-up adds to wake-up, which was 18.1 of 20 us at ss_cold.
      - binding row (wake-up)
-     - The reference closes no loop and has no start-up circuit. pbias settles within 1 mV 3.1 to 3.2 us after pd falls. Wake-up is 18.05 us at ss_cold (18.07 before), 15.7 us at tt (13.9 before) and 19.71 us at ff_hot (14.6 before), where the bias current is about 13% lower and nbias now waits for pbias. The ff_hot margin is 0.3 us. Kick capacitors on the bias lines took it to 17.6 us but broke the no-reference row and were taken out (failure note bias-wake-kick).
+     - The reference closes no loop and has no start-up circuit. pbias settles within 1 mV 3.1 to 3.2 us after pd falls. Wake-up is 18.08 us at ss_cold (18.07 before), 15.9 us at tt (13.9 before) and 19.75 us at ff_hot (14.6 before), where the bias current is about 13% lower and nbias now waits for pbias. The ff_hot margin is 0.25 us. Kick capacitors on the bias lines took it to 17.6 us but broke the no-reference row and were taken out (failure note bias-wake-kick).
      - wake row at every corner; reference_startup row.
    * - A reference that starts by itself would bias the whole macro with ibias open.
      - met project row, specification
      - Every branch of the reference takes its current from the input after the series switch: with no input the threshold diode carries nothing and the pair units are off.
-     - noref_current (3.9 nA at ff_hot) and pd_current (15.6 nA at ff_hot).
+     - noref_current (3.94 nA at ff_hot) and pd_current (15.6 nA at ff_hot).
    * - The pair units of the reference hang from pbias, which sits 1.25 V below vdd at ss_cold (0.37 V).
      - specification requirement (saturation at 1.62 V, 0 C, slow corner)
      - The upper half of each series unit keeps 199 mV of Vds - Vdsat there; the lower half runs in triode by design, as in the squarers.
      - sat_margin row (headroom bench lists every bias device; least margin 14 mV, in the core).
    * - The servo, the string regulator and the clamp run on currents that now follow K, lower when hot.
      - met project rows
-     - No change needed: servo margin 54.1 deg at tt, regulator 76.8 deg at ff_hot, clamp 94.8 deg at ss_cold, no ringing.
-     - servo_phase_margin, regulator_phase_margin, clamp_phase_margin, clamp_ringing.
+     - At the three corners: servo 57.4 deg at tt, regulator 76.8 deg at ff_hot, clamp 72.0 deg at tt, no ringing. At ss, 1.62 V, 70 C with low resistors the servo had 42.8 deg, and the servo zero resistor went from 160 to 230 um, which leaves the servo 45.4 deg there and the clamp 48.7 deg at ff, 1.98 V, 70 C with high resistors (failure note servo-zero-reslow).
+     - servo_phase_margin, regulator_phase_margin, clamp_phase_margin, clamp_ringing; ``make crossings`` (servo and clamp on f1ffc5f).
    * - The output level now moves with K over temperature, 2.50 to 1.56 uA at 0.6 V from 0 to 70 C at tt, against 2.50 to 1.69 uA before.
      - product use, no row
      - Accepted. The span holds and the level falls with temperature; the gain stage's loop takes it up. The cover at 0.9 V is -1.0 dB at tt, 70 C and -0.78 dB at ff_hot, inside the function_corners limit of -3 dB.

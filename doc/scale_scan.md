@@ -60,7 +60,7 @@ The windows are narrow, about plus or minus 8% around their centres, and the cen
 | Budget | Threshold difference (built) | Bandgap fraction | Mobility law |
 |---|---|---|---|
 | Current from the bench alone | yes: the diode is the reference input's own branch after the series switch, and every other branch is a copy of it; nothing starts without ibias | a bandgap core needs its own start-up, which must also be fed from the input | needs a PTAT and a CTAT current, which need a resistor or a second reference |
-| Power at tt | one new 1 uA branch (the nbias diode fed from a pbias copy), 1.8 uW | two 0.25 uA cores, an amplifier and the V0-to-IB stage, 1.5 to 2 uA, 2.7 to 3.6 uW | not built |
-| Start-up at ss_cold | no loop; the diode node charges from the reference in about 0.5 us, pbias and nbias follow as copies | a loop with a compensation capacitor at a few hundred nA, several us | not built |
+| Power at tt | one new 1 uA branch (the nbias diode fed from a pbias copy): 71.14 uW against 69.5 uW before, 1.64 uW | two 0.25 uA cores, an amplifier and the V0-to-IB stage, 1.5 to 2 uA, 2.7 to 3.6 uW | not built |
+| Start-up at ss_cold | no loop; the diode node charges from the reference in 0.5 to 1 us, pbias is within 1 mV 3.1 us after pd falls, and wake-up stays at 18.08 us (18.07 before) | a loop with a compensation capacitor at a few hundred nA, several us | not built |
 
-The threshold difference was built in the bias block (cells/bias.spice, commit after fad1139). Its measured figures are in the datasheet and the results tables.
+The threshold difference was built in the bias block (commit 56d0f96) and is the one in the scan's tables as threshold_2p8x2_2s2p. Its measured figures come from `make signoff` on 5496ad6 and are in the datasheet and the results tables. A bandgap and a mobility-law current were not built.
