@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs the scale-reference scan at every corner and crossing and writes its tables into doc/scale_scan.md."""
 
-import re
 import subprocess
 import sys
 import tomllib
@@ -9,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from results_table import printed
 
 CONFIG = "crossings/legexpo.toml"
 LIMITS = "signoff/legexpo.limits.toml"
@@ -20,7 +21,6 @@ SPAN_MIN, DEVIATION_MAX = 20.0, 2.0  # dB, the binding rows
 TYPICAL = "tt"
 MOBILITY_EXPONENTS = (1.0, 1.1, 1.3)
 SAMPLES = 30
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # READING
@@ -36,18 +36,7 @@ def corners():
 
 def read_log(path):
     """{figure: value} from the bench's printed lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}: unparsed value in '{line.strip()}'") from None
+    found = printed(Path(path))
     if not found:
         raise ValueError(f"{path}: no figures")
     return found
