@@ -65,7 +65,7 @@ crossings: layout
 
 # the scale-reference scan at every corner and crossing, outside CI, and its tables in doc/scale_scan.md
 scan: $(SETUP) layout
-	$(PYTHON) scripts/scale_scan.py
+	$(PYTHON) scripts/scan_table.py
 
 # plots and results tables of the datasheet and README, from the last make signoff and runs of
 # the step and power-on benches and of the range sweep over temperature, which no row runs

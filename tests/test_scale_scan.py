@@ -1,69 +1,42 @@
-import sys
-from pathlib import Path
-
-import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-import scale_scan  # noqa: E402
+import scale_scan as bench
 
-SCALES = np.array([0.8, 1.0, 1.2])
-SPAN = np.array([26.0, 22.0, 18.0])  # 20 dB at 1.1
-DEVIATION = np.array([3.0, 1.5, 1.0])  # 2 dB at 0.9333
-
-
-def test_window_known_answer():
-    low, high = scale_scan.window(SCALES, SPAN, DEVIATION)
-    assert low == pytest.approx(0.8 + 0.2 * 1.0 / 1.5, abs=1e-3)
-    assert high == pytest.approx(1.1, abs=1e-3)
-
-
-def test_window_none_when_rows_never_hold_together():
-    assert scale_scan.window(SCALES, SPAN - 10, DEVIATION) is None
-
-
-def test_margin_picks_the_worse_corner_in_both_orders():
-    windows = {"a": (0.9, 1.1), "b": (0.95, 1.2)}
-    near_low = {"a": 1.0, "b": 0.96}  # b sits 1% above its low edge
-    near_high = {"b": 1.0, "a": 1.09}  # a sits 1% under its high edge
-    inside, corner = scale_scan.margin(near_low, windows, 1.0)
-    assert corner == "b" and inside == pytest.approx(np.log(0.96 / 0.95))
-    inside, corner = scale_scan.margin(near_high, windows, 1.0)
-    assert corner == "a" and inside == pytest.approx(np.log(1.1 / 1.09))
+MACRO = """.subckt legexpo vdd vss vctrl ibias pd iout
+xbias vdd vss ibias pd nbias pbias pcas pdh pdl bias
+xladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo ladder
+.ends
+"""
+FIXTURE = """.subckt reference vdd ibias
+Iref diode 0 1u
+.ends
+.subckt converter vdd drive pdrive iout
+xref vdd ibias reference
+xdut vdd 0 vctrl ibias pd iout legexpo
+.ends
+"""
 
 
-def test_margin_is_negative_outside_and_scale_counts():
-    windows = {"a": (0.9, 1.1)}
-    assert scale_scan.margin({"a": 1.0}, windows, 1.2)[0] == pytest.approx(np.log(1.1 / 1.2))
-    assert scale_scan.margin({"a": 2.0}, windows, 0.5)[0] == pytest.approx(np.log(1.1))
+def test_fixed_converter_swaps_the_bias_and_scales_the_reference():
+    text = bench.fixed_converter(MACRO, FIXTURE)
+    assert "xbias vdd vss ibias pd nbias pbias pcas pdh pdl bias_fixed" in text
+    assert "Iref diode 0 {scale * 1u}" in text
+    assert "xref vdd ibias reference_fixed" in text and "iout legexpo_fixed" in text
+    assert ".subckt legexpo_fixed " in text and ".subckt converter_fixed " in text
+    assert "xladder" in text and text.count("ladder\n") == 1
 
 
-def test_best_scale_centres_one_corner():
-    scale, inside, _ = scale_scan.best_scale({"a": 1.0}, {"a": (0.9, 1.1)})
-    assert scale == pytest.approx(np.sqrt(0.99), abs=1e-3)
-    assert inside == pytest.approx(np.log(1.1 / np.sqrt(0.99)), abs=1e-3)
-
-
-def test_windows_table_reads_scales_in_order():
-    figures = {"span_db_1p0": 22.0, "deviation_db_1p0": 1.5, "span_db_0p8": 26.0, "deviation_db_0p8": 3.0, "x_ua": 1.0}
-    scales, span, deviation = scale_scan.windows_table(figures)
-    assert list(scales) == [0.8, 1.0] and list(span) == [26.0, 22.0] and list(deviation) == [3.0, 1.5]
-
-
-def test_windows_table_fails_on_a_missing_figure():
+def test_fixed_converter_fails_without_its_anchors():
     with pytest.raises(ValueError):
-        scale_scan.windows_table({"span_db_1p0": 22.0, "span_db_0p8": 26.0, "deviation_db_0p8": 3.0})
+        bench.fixed_converter(MACRO.replace(" bias\n", " other\n"), FIXTURE)
+    with pytest.raises(ValueError):
+        bench.fixed_converter(MACRO, FIXTURE.replace("1u", "2u"))
 
 
-def test_read_log_known_and_broken(tmp_path):
-    log = tmp_path / "command.log"
-    log.write_text("span_db_1p0 = 22.2\nthreshold_ua = 0.33\n")
-    assert scale_scan.read_log(log) == {"span_db_1p0": 22.2, "threshold_ua": 0.33}
-    log.write_text("span_db_1p0 = twenty\n")
+def test_read_candidates_known_and_missing():
+    log = "i(v_threshold_a) = 3.3e-07\ni(v_bandgap_b) = 1.7e-06\n"
+    assert bench.read_candidates(log, ["threshold_a", "bandgap_b"]) == {"threshold_a": 3.3e-07, "bandgap_b": 1.7e-06}
     with pytest.raises(ValueError):
-        scale_scan.read_log(log)
-    log.write_text("nothing here\n")
+        bench.read_candidates(log, ["threshold_a", "absent"])
     with pytest.raises(ValueError):
-        scale_scan.read_log(log)
-    with pytest.raises(ValueError):
-        scale_scan.read_log(tmp_path / "absent.log")
+        bench.read_candidates("i(v_threshold_a) = nan-ish\n", ["threshold_a"])
