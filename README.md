@@ -118,8 +118,8 @@ The project needs the `signoff` command, which is installed on the project's mac
 | layout | the core's gdstk script; `make layout` writes build/gds/core.gds |
 | benches | ngspice decks, one for each row, and the Python scripts that compute figures from them |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| scripts | gm/ID sweep (tables/ is its output), plots and results tables of the datasheet, the crossings run, the yield and mismatch tables, and the summary of make sweep |
+| scripts | gm/ID sweep (tables/ is its output), plots and results tables of the datasheet, the crossings run, the scale-reference scan, the yield and mismatch tables, and the summary of make sweep |
 | model | the Python model of the curve, its noise and its mismatch, fitted by the model and groups benches |
 | tests | tests of the measurement scripts and the model, and the planted faults |
 | crossings | corners outside the specification's three, run by `make crossings` |
-| doc | datasheet, design review, yield and mismatch tables, notes on design failures |
+| doc | datasheet, design review, scale-reference scan, yield and mismatch tables, notes on design failures |
