@@ -108,13 +108,13 @@ The step bench drives vctrl through 10 kohm from 0.3 to 0.9 V and back, with 1 u
 
 ![Iout while the supply ramps from 0 V to its corner value in 20 us with pd low, control at 0.3 and 0.9 V, extracted core](poweron.png)
 
-The power-on bench ramps vdd from 0 V to its corner value in 20 us with pd held low, and feeds ibias from a PMOS mirror whose diode and copy both sit on the ramping supply. Its ideal 1 uA sink draws from the start, so ibias flows as soon as the copy has headroom, and the times are those of a reference that is up with the supply. The settling times and peaks are in the model table above, counted from the end of the ramp. Power-on has no row. At 0.3 V the output passes four to five times its final value for a few microseconds and then dips below a tenth of it for 3 to 7 us before it settles (power-on bench traces, same commit); the peak stays under 5 uA. At ss_cold and 0.9 V it settles 23.7 us after the supply is up, later than the 20 us that wake-up from pd is held to.
+The power-on bench ramps vdd from 0 V to its corner value in 20 us with pd held low, and feeds ibias from a PMOS mirror whose diode and copy both sit on the ramping supply. Its ideal 1 uA sink draws from the start, so ibias flows as soon as the copy has headroom, and the times are those of a reference that is up with the supply. The settling times and peaks are in the model table below, counted from the end of the ramp. Power-on has no row. At 0.3 V the output passes four to five times its final value for a few microseconds and then dips below a tenth of it for 3 to 7 us before it settles (power-on bench traces, same commit); the peak stays under 5 uA. At ss_cold and 0.9 V it settles 23.7 us after the supply is up, later than the 20 us that wake-up from pd is held to.
 
 ## Level against temperature
 
 ![Iout at 0.3, 0.6 and 0.9 V against temperature, tt, 1.8 V, extracted core](temperature.png)
 
-The scale reference holds the span, not the level: every bias current follows K, so the output falls with temperature by about 0.06 dB/K at every control level, while the span stays at 22.3 to 22.4 dB. The table comes from the range sweep at tt, 1.8 V (`make datasheet`).
+The scale reference holds the span, not the level: every bias current follows K, so the output falls with temperature by 0.05 to 0.06 dB/K at every control level, while the span stays at 22.3 to 22.4 dB. The table comes from the range sweep at tt, 1.8 V (`make datasheet`).
 
 | Temperature C | Iout at 0.3 V uA | at 0.6 V uA | at 0.9 V uA |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The scale reference holds the span, not the level: every bias current follows K,
 | 60 | 0.359 | 1.664 | 4.701 |
 | 70 | 0.337 | 1.560 | 4.446 |
 
-From `make datasheet` on commit 5496ad6, extracted core. Before the scale reference the level moved less but the span fell to 19.1 dB at 70 C (`make signoff` on cd8792e). At 70 C the output at 0.9 V is 4.45 uA, 1.0 dB under the 5 uA of the output window, which the specification binds at tt, with 3 dB of allowance at the other corners.
+From `make datasheet` on commit 5496ad6, extracted core. Before the scale reference the span fell to 19.1 dB at 70 C (`make signoff` on cd8792e). At 70 C the output at 0.9 V is 4.45 uA, 1.0 dB under the 5 uA of the output window, which the specification binds at tt, with 3 dB of allowance at the other corners.
 
 ## Model
 
