@@ -29,13 +29,17 @@ def settle_time(time, value, target, edge=EDGE_S, band_db=BAND_DB):
         raise ValueError("operating point is not positive")
     with np.errstate(divide="ignore", invalid="ignore"):
         error = np.abs(20 * np.log10(np.where(value > 0, value, np.nan) / target))
-    outside = ~(error <= band_db)
+    return stays_inside(time, ~(error <= band_db), edge)
+
+
+def stays_inside(time, outside, edge=EDGE_S):
+    """Time from the edge after the last sample outside a band; None if the last one is outside."""
     if outside[-1]:
         return None
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    return max(time[last + 1] - edge, 0.0)
+    return max(float(time[last + 1]) - edge, 0.0)
 
 
 def peak_over_db(value, top=TOP_A):

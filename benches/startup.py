@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from settle import stays_inside
 from wrdata import read_columns
 
 BAND_V = 1e-3
@@ -19,13 +20,7 @@ HOLD_S = 30e-6
 
 def band_time(time, value, target, edge=EDGE_S, band=BAND_V):
     """Time from the edge until the value stays within band of target; None if it never does."""
-    outside = ~(np.abs(value - target) <= band)
-    if outside[-1]:
-        return None
-    if not outside.any():
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    return max(float(time[last + 1]) - edge, 0.0)
+    return stays_inside(time, ~(np.abs(value - target) <= band), edge)
 
 
 def startup(folder):
