@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain of the ladder's string regulator (replica copy, shunt, Miller capacitor) from a Tian
+"""Loop gain of the ladder's string regulator (replica copy, shunt, compensation capacitor to vdd) from a Tian
 probe between the string's replica tap and the copy's sources, at both ends of the control range."""
 
 import os

@@ -86,6 +86,7 @@ XMbd4 td3 nrep vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 as=1.45 ad=1.45 ps=10.58 
 * the load holds iout near 0.5 V, below fb2, where no cascode could keep the sinks at fb2.
 * Its gate is held at vss in operation and at vdd in power-down.
 XMo iout out_gate sum sum sky130_fd_pr__pfet_01v8 W=12 L=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ own well, its Vsg keeps sum at least 0.09 V inside both cascodes' limits at every corner
+XCsum sum vss sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 $ 0.5 pF, takes the supply's coupling through the cascodes' drain junctions and overlaps (about 25 fF from vdd) away from iout above 1 MHz, 28 to 6 dB/V at 10 MHz and 0.3 V control; pole with the output's 1/gm near 2 MHz at 0.3 V
 
 * OUTPUT RELEASE
 * At wake-up the collector gates start near vss, so until io1g1 has risen the copy units
