@@ -10,7 +10,8 @@ from pathlib import Path
 CONFIG = "crossings/legexpo.toml"
 CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "tt_cold_low_supply", "ss_cold_reslow",
              "ff_hot_reshigh", "ss_hot_reslow", "ff_hot_low_supply_reshigh"]
-BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref"]
+BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref", "ripple",
+           "linestep"]
 
 # COLUMNS
 # (bench, figure, heading, limit as (kind, value) or None)
@@ -31,6 +32,8 @@ COLUMNS = [
     ("regulator", "phase_margin_deg", "regulator PM deg", ("min", 45)),
     ("clamp", "phase_margin_deg", "clamp PM deg", ("min", 45)),
     ("noref", "supply_na", "no-reference nA", ("max", 200)),
+    ("ripple", "worst_db_per_v", "ripple dB/V", ("max", 20)),
+    ("linestep", "worst_db", "line step dB", ("max", 1.5)),
 ]
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\w.]+)*): (.*)$")
 SAVED = Path("build/crossings")
