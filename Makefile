@@ -68,11 +68,15 @@ scan: $(SETUP) layout
 	$(PYTHON) scripts/scan_table.py
 
 # plots and results tables of the datasheet and README, from the last make signoff and runs of
-# the step and power-on benches and of the range sweep over temperature, which no row runs
+# the step and power-on benches, of the range sweep over temperature and of the range sweeps at
+# both ends of the supply range, which no row runs
 datasheet: $(SETUP)
 	for corner in tt ss_cold ff_hot; do \
 	  for bench in step poweron; do signoff sim signoff/legexpo.toml $$bench --corner $$corner -j $(JOBS) --out build/$$bench/$$corner || exit 1; done; \
 	done
 	signoff sim signoff/legexpo.toml sweep_range --corner tt --samples 0 --at temp=0,10,20,27,40,50,60,70 -j $(JOBS) --out build/temperature
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 0 --at vdd=1.62,1.98 -j $(JOBS) --out build/line/$$corner || exit 1; \
+	done
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build doc
 	$(PYTHON) scripts/results_table.py build/signoff build $$(git rev-parse --short HEAD)

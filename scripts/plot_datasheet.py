@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import curve  # noqa: E402
+import ripple  # noqa: E402
 from model import legexpo  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
@@ -136,6 +137,68 @@ def temperature(runs, doc):
         print(f"| {temperature_c:g} | " + " | ".join(f"{value * 1e6:.3f}" for value in row) + " |")
 
 
+# SUPPLY REJECTION
+def supply_rejection(spec, doc):
+    """Iout's modulation per volt of ripple on vdd, three control levels at every corner."""
+    figure, axes = new_axes()
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    colours = {"0.3": "C0", "0.6": "C1", "0.9": "C2"}
+    for corner in CORNERS:
+        folder = spec / "ripple" / corner
+        for level in ripple.LEVELS:
+            _, (operating,) = read_columns(folder / f"operating_{level}.txt", 1)
+            frequency, (current,) = read_columns(folder / f"ripple_{level}.txt", 1)
+            modulation = ripple.modulation_db_per_v(frequency, current, abs(operating[-1]))
+            axes.semilogx(frequency, modulation, styles[corner], color=colours[level], lw=0.9,
+                          label=f"{corner}, vctrl {level} V")
+    axes.axhline(20, color="0.6", lw=0.8)
+    axes.set_xlabel("ripple frequency on vdd (Hz)")
+    axes.set_ylabel("Iout modulation (dB/V)")
+    save(figure, axes, doc / "supply_rejection.png")
+
+
+def line_step(spec, doc):
+    """Iout against its final value while vdd steps by 100 mV and back."""
+    figure, axes = new_axes()
+    for corner in CORNERS:
+        for level in ("0.3", "0.9"):
+            time, (iout, _) = read_columns(spec / "linestep" / corner / f"linestep_{level}.txt", 2)
+            shown = (time >= 15e-6) & (iout > 0)
+            axes.plot(time[shown] * 1e6, 20 * np.log10(iout[shown] / iout[-1]), lw=0.9, label=f"{corner}, vctrl {level} V")
+    for edge in (20.0, 61.0):
+        axes.axvline(edge, color="0.6", lw=0.8)
+    axes.set_xlabel("time (us), vdd moves 100 mV in 1 us at 20 us and back at 61 us")
+    axes.set_ylabel("Iout over its final value (dB)")
+    save(figure, axes, doc / "line_step.png")
+
+
+LINE_SUPPLIES = (1.62, 1.98)  # V, the ends of the supply range
+
+
+def line_slope(low, high, supplies=LINE_SUPPLIES):
+    """DC line sensitivity in dB/V from the output at the low and the high supply."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(low > 0) and np.all(high > 0)):
+        raise ValueError("output at the ends of the supply range is not a positive number")
+    if supplies[1] <= supplies[0]:
+        raise ValueError(f"supplies {supplies} do not rise")
+    return (curve.to_db(high) - curve.to_db(low)) / (supplies[1] - supplies[0])
+
+
+def line_sensitivity(runs):
+    """DC line sensitivity from the range sweeps at 1.62 and 1.98 V at every corner, in dB/V."""
+    print("| Corner | at 0.3 V dB/V | at 0.6 V dB/V | at 0.9 V dB/V |")
+    print("|---|---|---|---|")
+    for corner in CORNERS:
+        folders = sorted((runs / "line" / corner / "spec/sweep_range").glob(f"{corner}*vdd_*"),
+                         key=lambda path: float(path.name.split("_")[-1]))
+        supplies = tuple(float(folder.name.split("_")[-1]) for folder in folders)
+        if supplies != LINE_SUPPLIES:
+            raise SystemExit(f"plot_datasheet: line sweeps at {corner} are at {supplies}, not 1.62 and 1.98 V")
+        low, high = (np.interp((0.3, 0.6, 0.9), *curve.read_sweep(folder / "sweep_range.txt")) for folder in folders)
+        print(f"| {corner} | " + " | ".join(f"{value:.3f}" for value in line_slope(low, high)) + " |")
+
+
 # OUTPUT NOISE
 def noise(spec, doc, corner="tt"):
     figure, axes = new_axes()
@@ -160,6 +223,9 @@ def main(spec, runs, doc):
     poweron(runs, doc)
     temperature(runs, doc)
     noise(spec, doc)
+    supply_rejection(spec, doc)
+    line_step(spec, doc)
+    line_sensitivity(runs)
     return 0
 
 
