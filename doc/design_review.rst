@@ -237,6 +237,44 @@ The review of the yield work found that the span follows the squarers' voltage s
      - The power-on bench feeds ibias from a mirror whose diode and copy both sit on the ramping supply.
      - power-on bench at every corner (datasheet).
 
+Review of the supply rejection
+------------------------------
+
+The review of the plan found that no bench moved vdd. Benches were added that do (ripple, linestep and supply_probe, each with ibias from a mirror whose diode and copy both sit on vdd), the path was confirmed on the circuits of 1b5cd8a at tt, ss_cold and ff_hot and at both ends of the control range, a second path was found, and both were mended. Unless a line says otherwise, the "after" figures come from ``signoff sim`` of each bench at each corner on commit fdcd452, extracted core with the schematic of the other blocks, and the crossings from ``make crossings`` on 7b0b728 (ripple, line step, servo, regulator and clamp columns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Supply ripple reaches the output at the low end: Iout at 0.3 V control moved by 77.8 dB/V of ripple near 126 kHz at tt (ripple bench of 1de8a43 on the circuits of 1b5cd8a). The supply probe found tap2 following vdd by 0.95 to 1.02 V/V and tap1 by 0.61 to 0.65 V/V from 140 to 330 kHz at every corner and both control ends, passed to the squarers by vr1 and vr2, while the bias lines moved by 0.08 V/V or less. The string regulator's Miller capacitor from the shunt's gate to tap2 made the shunt a diode from vdd above the loop's bandwidth (plan's review, row 37).
+     - product hazard (gain ripple of the stage that Iout biases)
+     - The compensation capacitor runs from the shunt's gate to vdd (3 pF, the dominant pole), so the shunt feeds the string as a current source at every frequency, and 1 pF holds tap2 to vss above the loop's bandwidth (failure notes string-supply-path and string-tap-impedance). The probe now reads tap2 at 0.067 V/V or less and vc, vr1 and vr2 at 0.093 V/V or less at any frequency and corner (supply_probe on fdcd452), and Iout's modulation is at most 6.3, 7.7 and 5.4 dB/V from 10 Hz to 10 MHz at tt, ss_cold and ff_hot, and 4.4 to 9.4 dB/V at the ten crossings.
+     - supply_rejection row at every corner; ``make crossings`` (ripple column).
+   * - A second path at the top of the band: once the string was quiet, the modulation still rose at 20 dB a decade above 1 MHz to 27.9 dB/V at 10 MHz and 0.3 V control (tt), a current of about 22 to 30 fF driven by the supply. The collector cascodes' drain junctions and overlaps sit on the combiner's sum node with their well on vdd and their gates on pcas, which follows vdd, and the common-gate output pfet passes what they inject to iout.
+     - product hazard, over the 20 dB/V row
+     - 0.5 pF from sum to vss takes that current away from the output pfet's 1/gm, with a pole near 2 MHz at 0.3 V control (failure note combiner-sum-coupling). The servo, the followers' sources and the bias lines were read in the same probe after the mend: sout's Vsg (the followers' sources) moves by 0.022 V/V or less, pbias's Vsg and nbias by 0.028 V/V or less, and pcas's Vsg by up to 0.17 V/V, near 10 MHz, where the sum node's capacitor already holds the output; the low-frequency modulation (0.71 to 1.23 dB/V at 10 Hz) is the DC line sensitivity of the whole converter.
+     - supply_rejection row; supply_probe bench (review, no row).
+   * - A 100 mV step of vdd in 1 us moved Iout at 0.3 V control by +3.96 dB on the way down and -9.16 dB on the way up (tt, linestep bench of 1de8a43 on the circuits of 1b5cd8a; plan's review, row 38).
+     - product hazard (gain glitch)
+     - The same mend. Through the step, down and up (up and down at ss_cold, whose supply is at the bottom of the range), Iout stays within 0.25, 0.23 and 0.27 dB of its settled value at tt, ss_cold and ff_hot, and within 0.28 dB at the ten crossings; most of it is the DC line sensitivity at 0.3 V.
+     - line_step row at every corner; ``make crossings`` (line step column).
+   * - The fixture's reference keeps its diode on a constant supply, so in any bench that moves vdd the reference current itself would follow the ripple (plan's review, row 39).
+     - a bench that would blame the macro for its own reference
+     - The ripple, line-step and probe benches take ibias from a mirror whose diode and copy both sit on vdd (the fixture's supply_reference); the probe reads ibias's ripple at 0.037 V/V or less.
+     - ripple, linestep and supply_probe benches.
+   * - The mend moves the loops that the string's top takes part in: the regulator itself, the servo and the clamp (whose path runs through the tap followers' gates into the string), and wake-up, which moved by up to 2 us with the size of the capacitor to vdd.
+     - met rows with thin margins (wake-up at ff_hot 19.75 of 20 us before)
+     - The sizes were chosen from the trials in the failure note string-supply-path. At tt, ss_cold and ff_hot: regulator 64.5, 61.4 and 68.1 deg (77.5, 78.1 and 76.8 before), servo 57.8, 71.7 and 70.3 deg, clamp 66.5, 79.4 and 83.3 deg (72.0, 85.1 and 93.9 before), wake-up 13.6, 18.55 and 19.26 us (15.9, 18.08 and 19.75 before). At the crossings the least margins are servo 45.7 deg (ss, 1.62 V, 70 C, res low; 45.4 before), regulator 62.3 deg and clamp 51.2 deg (ff, 1.98 V, 0 C; 48.7 deg at ff, 1.98 V, 70 C, res high before).
+     - regulator_phase_margin, servo_phase_margin, clamp_phase_margin, wake and wake_peak rows; ``make crossings``.
+   * - The mend adds 4 pF of MIM capacitors (3 pF to vdd in place of the 0.5 pF Miller capacitor, 1 pF on tap2, 0.5 pF on sum), about 2000 um^2, to blocks not drawn yet.
+     - area, no row
+     - Accepted; the capacitors carry no current, so power, power-down and the no-reference current do not move. The ladder's and combiner's layouts, drawn in a later issue, place them.
+     - active_power, pd_current and noref_current rows.
+
 Results of the review runs
 --------------------------
 

@@ -30,3 +30,6 @@ One note for each failure met while building the converter, with its cause and f
 | [scale-reference-level](scale-reference-level.md) | bias |
 | [bias-wake-kick](bias-wake-kick.md) | bias |
 | [servo-zero-reslow](servo-zero-reslow.md) | ladder |
+| [string-supply-path](string-supply-path.md) | ladder |
+| [string-tap-impedance](string-tap-impedance.md) | ladder |
+| [combiner-sum-coupling](combiner-sum-coupling.md) | combiner |
