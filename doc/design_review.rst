@@ -268,8 +268,8 @@ The review of the plan found that no bench moved vdd. Benches were added that do
      - ripple, linestep and supply_probe benches.
    * - The mend moves the loops that the string's top takes part in: the regulator itself, the servo and the clamp (whose path runs through the tap followers' gates into the string), and wake-up, which moved by up to 2 us with the size of the capacitor to vdd.
      - met rows with thin margins (wake-up at ff_hot 19.75 of 20 us before)
-     - The sizes were chosen from the trials in the failure note string-supply-path. At tt, ss_cold and ff_hot: regulator 64.5, 61.4 and 68.1 deg (77.5, 78.1 and 76.8 before), servo 57.8, 71.7 and 70.3 deg, clamp 66.5, 79.4 and 83.3 deg (72.0, 85.1 and 93.9 before), wake-up 13.6, 18.55 and 19.26 us (15.9, 18.08 and 19.75 before). At the crossings the least margins are servo 45.7 deg (ss, 1.62 V, 70 C, res low; 45.4 before), regulator 62.3 deg and clamp 51.2 deg (ff, 1.98 V, 0 C; 48.7 deg at ff, 1.98 V, 70 C, res high before).
-     - regulator_phase_margin, servo_phase_margin, clamp_phase_margin, wake and wake_peak rows; ``make crossings``.
+     - The sizes were chosen from the trials in the failure note string-supply-path. At tt, ss_cold and ff_hot: regulator 64.5, 61.4 and 68.1 deg (77.5, 78.1 and 76.8 before), servo 57.8, 71.7 and 70.3 deg, clamp 66.5, 79.4 and 83.3 deg (72.0, 85.1 and 93.9 before), wake-up 13.6, 18.55 and 19.26 us (15.9, 18.08 and 19.75 before). The scale reference's start-up (pbias within 1 mV) went from 3.1 to 3.2 us to 3.6 to 4.0 us (reference_startup row, limit 5 us, ``make signoff`` on 466c984); the cause was not traced (the string regulator hangs its switch and feeds on pbias, which is where a kick would come from, but no run separated it). At the crossings the least margins are servo 45.7 deg (ss, 1.62 V, 70 C, res low; 45.4 before), regulator 62.3 deg and clamp 51.2 deg (ff, 1.98 V, 0 C; 48.7 deg at ff, 1.98 V, 70 C, res high before).
+     - regulator_phase_margin, servo_phase_margin, clamp_phase_margin, wake, wake_peak and reference_startup rows; ``make crossings``.
    * - The mend adds 4 pF of MIM capacitors (3 pF to vdd in place of the 0.5 pF Miller capacitor, 1 pF on tap2, 0.5 pF on sum), about 2000 um^2, to blocks not drawn yet.
      - area, no row
      - Accepted; the capacitors carry no current, so power, power-down and the no-reference current do not move. The ladder's and combiner's layouts, drawn in a later issue, place them.

@@ -167,7 +167,7 @@ def line_step(spec, doc):
             axes.plot(time[shown] * 1e6, 20 * np.log10(iout[shown] / iout[-1]), lw=0.9, label=f"{corner}, vctrl {level} V")
     for edge in (20.0, 61.0):
         axes.axvline(edge, color="0.6", lw=0.8)
-    axes.set_xlabel("time (us), vdd moves 100 mV in 1 us at 20 us and back at 61 us")
+    axes.set_xlabel("time (us); vdd steps 100 mV at 20 us, back at 61 us")
     axes.set_ylabel("Iout over its final value (dB)")
     save(figure, axes, doc / "line_step.png")
 
