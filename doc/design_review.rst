@@ -240,7 +240,7 @@ The review of the yield work found that the span follows the squarers' voltage s
 Review of the supply rejection
 ------------------------------
 
-The review of the plan found that no bench moved vdd. Benches were added that do (ripple, linestep and supply_probe, each with ibias from a mirror whose diode and copy both sit on vdd), the path was confirmed on the circuits of 1b5cd8a at tt, ss_cold and ff_hot and at both ends of the control range, a second path was found, and both were mended. Unless a line says otherwise, the "after" figures come from ``signoff sim`` of each bench at each corner on commit fdcd452, extracted core with the schematic of the other blocks, and the crossings from ``make crossings`` on 7b0b728 (ripple, line step, servo, regulator and clamp columns).
+The review of the plan found that no bench moved vdd. Benches were added that do (ripple, linestep and supply_probe, each with ibias from a mirror whose diode and copy both sit on vdd), the path was confirmed on the circuits of 1b5cd8a at tt, ss_cold and ff_hot and at both ends of the control range, a second path was found, and both were mended. Unless a line says otherwise, the "after" figures come from ``make signoff`` on commit 466c984, whose circuits are those of fdcd452, extracted core with the schematic of the other blocks, and the crossings from ``make crossings`` on 7b0b728 (ripple, line step, servo, regulator and clamp columns).
 
 .. list-table::
    :header-rows: 1
