@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop gain of the ladder's string regulator (replica copy, shunt, compensation capacitor to vdd) from a Tian
-probe between the string's replica tap and the copy's sources, at both ends of the control range."""
+"""Loop gain of the ladder's string regulator (replica copy, shunt, compensation capacitor to vdd)
+from a Tian probe between the string's replica tap and the copy's sources, at both ends of the
+control range."""
 
 import os
 import re
