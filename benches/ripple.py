@@ -38,15 +38,21 @@ def worst(frequency, modulation):
     return float(modulation[index]), float(frequency[index])
 
 
+def level_modulation(folder, level):
+    """Frequencies, modulation in dB/V and Iout of one control level's run files."""
+    _, (operating,) = read_columns(folder / f"operating_{level}.txt", 1)
+    frequency, (current,) = read_columns(folder / f"ripple_{level}.txt", 1)
+    iout = abs(operating[-1])
+    return frequency, modulation_db_per_v(frequency, current, iout), iout
+
+
 def figures(folder):
     found = {}
     for level in LEVELS:
-        _, (operating,) = read_columns(folder / f"operating_{level}.txt", 1)
-        frequency, (current,) = read_columns(folder / f"ripple_{level}.txt", 1)
-        modulation = modulation_db_per_v(frequency, current, abs(operating[-1]))
+        frequency, modulation, iout = level_modulation(folder, level)
         peak, at = worst(frequency, modulation)
         name = level.replace(".", "p")
-        found[f"iout_{name}_ua"] = abs(operating[-1]) * 1e6
+        found[f"iout_{name}_ua"] = iout * 1e6
         found[f"low_{name}_db_per_v"] = float(modulation[0])
         found[f"peak_{name}_db_per_v"] = peak
         found[f"peak_{name}_khz"] = at / 1e3

@@ -144,11 +144,8 @@ def supply_rejection(spec, doc):
     styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
     colours = {"0.3": "C0", "0.6": "C1", "0.9": "C2"}
     for corner in CORNERS:
-        folder = spec / "ripple" / corner
         for level in ripple.LEVELS:
-            _, (operating,) = read_columns(folder / f"operating_{level}.txt", 1)
-            frequency, (current,) = read_columns(folder / f"ripple_{level}.txt", 1)
-            modulation = ripple.modulation_db_per_v(frequency, current, abs(operating[-1]))
+            frequency, modulation, _ = ripple.level_modulation(spec / "ripple" / corner, level)
             axes.semilogx(frequency, modulation, styles[corner], color=colours[level], lw=0.9,
                           label=f"{corner}, vctrl {level} V")
     axes.axhline(20, color="0.6", lw=0.8)
