@@ -138,9 +138,12 @@ xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
 Bvc vc 0 V = {vc}
 Bvr1 vr1 0 V = {vr1}
 Bvr2 vr2 0 V = {vr2}
-xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b core
+xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b pin nin core
 Vloop1 fbo1 fb1 0
-Vloop2 fbo2 fb2 0"""
+Vloop2 fbo2 fb2 0
+xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
+Vsense iout sense 0
+xload sense 0 load"""
 
 
 def table_of(vctrl, values):
@@ -233,9 +236,6 @@ Vdd vdd 0 {{vdd}}
 Vin1 in1 0 {vc - vr1:.6f}
 Vin2 in2 0 {vc - vr2:.6f}
 {core_lines(f"{vc:.6f}", "v(vc) - v(in1)", "v(vc) - v(in2)")}
-xcombiner vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
-Vsense iout sense 0
-xload sense 0 load
 
 .control
 dc Vin1 {low1} {high1} 0.01
@@ -253,9 +253,17 @@ def fit_combiner(io1, io2, iout):
     return {"copy1": float(copy1), "copy2": float(copy2), "offset": float(offset)}
 
 
+# The combiner's copy units of 2 Io1 and Io2 sit in the core, beside the devices they copy; the
+# noise deck places the same units on pin and nin, so the combiner's noise still counts them.
+COPY_UNITS = "\n".join(
+    [f"XMo{unit}{finger} pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58"
+     for unit in range(1, 9) for finger in "AB"]
+    + [f"XMn{unit} nin fb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58" for unit in range(1, 21)])
+
+
 def combiner_noise_deck(pre, gates):
-    """The combiner's own output noise, its input gates held by noiseless sources at their
-    levels in the converter."""
+    """The combiner's own output noise with its copy units, their gates held by noiseless
+    sources at their levels in the converter."""
     analyses = [("v(noise_out)", "Vgate1", f"noise_combiner_{level_name(level)}.txt") for level in legexpo.LEVELS]
     control = []
     for index, (level, (io1g1, fb2)) in enumerate(zip(legexpo.LEVELS, gates)):
@@ -270,7 +278,8 @@ Vpd pd 0 0
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
 Vgate1 io1g1 0 dc {gates[0][0]:.6f} ac 1
 Vgate2 fb2 0 dc {gates[0][1]:.6f}
-xcombiner vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
+{COPY_UNITS}
+xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
 Vsense iout sense 0
 xload sense 0 load
 Hnoise noise_out 0 Vsense 1

@@ -16,8 +16,13 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 KIT = "sky130_fd_pr__"
 PORTS = ".ports"  # stands in the instance list for the subcircuit's own ports
 
-# switches and the pd buffer run in triode or off by design
-NOT_SATURATED = re.compile(r"sw|inv", re.I)
+# SWITCHES
+# Switches and the pd buffer run in triode or off by design. They are found by their terminals,
+# because the extraction renumbers the devices: a gate on a power-down line, or a channel
+# between a rail and the net that it switches (the shunt's supply switch, the release sinks
+# that hold the output gate at vss).
+SWITCH_GATES = {"pd", "pdh", "pdl"}
+SWITCH_CHANNELS = [{"shunt_source", "vdd"}, {"out_gate", "vss"}]
 LEAST_CURRENT = 10e-9  # A; below this a device is taken as off
 CONTROLS = (0.3, 0.9)  # V; the servo lifts the common mode most at 0.3 V, the control follower is fullest at 0.9 V
 
@@ -69,6 +74,18 @@ def devices(cells, top, prefix):
             yield from devices(cells, model, path)
         else:
             raise ValueError(f"{path}: unknown subcircuit {model}")
+
+
+def switches(cells, top, prefix):
+    """Hierarchical paths of the MOS below top that work as switches, by their terminals."""
+    for name, nodes, model in cells[top]:
+        path = f"{prefix}.{name}"
+        if MOS.fullmatch(model) and len(nodes) == 4:
+            drain, gate, source = (node.lower() for node in nodes[:3])
+            if gate in SWITCH_GATES or {drain, source} in SWITCH_CHANNELS:
+                yield path
+        elif model in cells:
+            yield from switches(cells, model, path)
 
 
 def stacked_paths(cells, top, prefix):
@@ -129,10 +146,10 @@ def margins(output, listing):
     return values
 
 
-def worst(values, level=None, pairs=()):
+def worst(values, level=None, pairs=(), skip=frozenset()):
     """The least margin, as ((level, path), margin), among devices that conduct and must be
-    saturated, at one control level or at all. Of each series stack only the part with the
-    larger Vds is judged; the other runs in triode by design."""
+    saturated, at one control level or at all; switches in skip are not judged. Of each series
+    stack only the part with the larger Vds is judged; the other runs in triode by design."""
     skipped = set()
     for at in {key[0] for key in values}:
         for first, second in pairs:
@@ -145,7 +162,7 @@ def worst(values, level=None, pairs=()):
         if (level is None or key[0] == level)
         and key not in skipped
         and value[1] >= LEAST_CURRENT
-        and not NOT_SATURATED.search(key[1].rsplit(".", 1)[-1])
+        and key[1] not in skip
     }
     if not judged:
         raise ValueError("no device to judge")
@@ -161,6 +178,7 @@ def main():
         cells = subcircuits(text)
         listing = list(devices(cells, "legexpo", "xbench.xdut"))
         pairs = list(stacked_paths(cells, "legexpo", "xbench.xdut"))
+        skip = set(switches(cells, "legexpo", "xbench.xdut"))
         (folder / "headroom.sp").write_text(deck(header, netlist, listing))
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -168,7 +186,7 @@ def main():
         if run.returncode != 0:
             raise ValueError(f"ngspice exited with {run.returncode}")
         values = margins(run.stdout, listing)
-        least = [worst(values, level, pairs) for level in CONTROLS]
+        least = [worst(values, level, pairs, skip) for level in CONTROLS]
         (level, path), margin = min(least, key=lambda found: found[1])
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)

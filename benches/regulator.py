@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Loop gain of the ladder's string regulator (replica copy, shunt, compensation capacitor to vdd)
-from a Tian probe between the string's replica tap and the copy's sources, at both ends of the
-control range."""
+from a Tian probe at the ladder's replica port pair, at both ends of the control range, in the
+converter or on the ladder alone."""
 
+import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,52 +14,45 @@ from tian import phase_margin, read_loop
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches/fixture.spice"
 CONTROLS = ("0.3", "0.9")  # V
-COPY = re.compile(r"xmcopy\d+_(upper|lower)", re.I)
-COPY_UNITS = 8  # four copy units, two halves each
+
+# The loop opened at the ladder's port pair: replica is the string's replica tap and
+# replica_loop the copy units' sources and p-well, which the macro ties.
+CONVERTER = """xref vdd ibias reference
+Vpd pd 0 0
+Rdrive drive vctrl 10k
+xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
+xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica_loop ladder
+xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b pin nin core
+xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
+xwires 0 nbias pbias pcas pdh pdl vc vr1 vr2 t1a t1b t2a t2b io1g1 fb2 pin nin vctrl iout legexpo_wires
+xload iout 0 load"""
+
+# The ladder alone, powered up: pbias and nbias from diodes of the bias block's units at 1 uA,
+# the tails at the 0.2 V where the servo holds the lowest, and the follower sources' gate on a
+# diode of one follower branch at 1 uA. The servo is open without the core, so its output is
+# left to its own diodes.
+ALONE = """Ipbias pbias 0 1u
+XMpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Inbias vdd nbias 1u
+XMnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Vpdh pdh 0 0
+Vpdl pdl 0 {vdd}
+Vtails tail 0 0.2
+Isin sin 0 1u
+XMsin0 sin sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMsin1 sin sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58
+Rdrive drive vctrl 10k
+xladder vdd 0 vctrl pbias nbias pdh pdl tail tail tail tail vc vr1 vr2 sout sin replica replica_loop ladder"""
 
 
-def opened_ladder(netlist):
-    """Copy of the ladder subcircuit as ladder_opened, with the copy's sources and wells moved
-    from the replica tap to a new port replica_loop, so the probe can sit between the two."""
-    match = re.search(r"^\.subckt\s+ladder\s(.*?)^\.ends\b[^\n]*", netlist, re.I | re.M | re.S)
-    if not match:
-        raise ValueError("no ladder subcircuit in the netlist")
-    lines = match.group(0).splitlines()
-    header = lines[0].split()
-    if "replica" in (word.lower() for word in header):
-        raise ValueError("replica is already a port of the ladder")
-    opened = [" ".join([header[0], "ladder_opened"] + header[2:] + ["replica", "replica_loop"])]
-    moved = 0
-    for line in lines[1:]:
-        words = line.split()
-        if words and COPY.fullmatch(words[0]):
-            nodes = ["replica_loop" if word.lower() == "replica" else word for word in words[1:5]]
-            if nodes == words[1:5]:
-                raise ValueError(f"{words[0]} does not touch the replica tap")
-            line = " ".join([words[0]] + nodes + words[5:])
-            moved += 1
-        opened.append(line)
-    if moved != COPY_UNITS:
-        raise ValueError(f"found {moved} copy devices, expected {COPY_UNITS}")
-    opened[-1] = ".ends ladder_opened"
-    return "\n".join(opened) + "\n"
-
-
-def deck(header, netlist_path, ladder):
+def deck(header, netlist_path, alone):
+    body = ALONE if alone else CONVERTER
     return f"""string regulator loop gain
 .include {header}
 .include {netlist_path}
 .include {FIXTURE}
-{ladder}
 .subckt opened vdd drive replica replica_loop
-xref vdd ibias reference
-Vpd pd 0 0
-Rdrive drive vctrl 10k
-xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
-xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica_loop ladder_opened
-xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b core
-xcombiner vdd 0 io1g1 fb2 iout pbias nbias pcas pdh pdl combiner
-xload iout 0 load
+{body}
 .ends
 
 Vdd vdd 0 {{vdd}}
@@ -100,13 +93,16 @@ def figures(folder):
     return found
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--alone", action="store_true", help="the ladder alone, not in the converter")
+    options = parser.parse_args(argv)
     try:
         header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         for stale in folder.glob("loop_*.txt"):
             stale.unlink()
-        (folder / "regulator.sp").write_text(deck(header, netlist, opened_ladder(netlist.read_text())))
+        (folder / "regulator.sp").write_text(deck(header, netlist, options.alone))
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         run = subprocess.run(["ngspice", "-b", "regulator.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
         (folder / "regulator.log").write_text(run.stdout + run.stderr)

@@ -15,7 +15,7 @@ Vsense iout sense 0
 xload sense 0 load
 
 .control
-save i(Vsense) v(xbench.xdut.vc) v(xbench.xdut.vr1) v(xbench.xdut.vr2) v(xbench.xdut.xladder.tap1) v(xbench.xdut.xladder.tap2) v(xbench.xdut.xladder.shunt_gate) v(xbench.xdut.xladder.replica) v(xbench.xdut.servo) v(xbench.xdut.pbias) v(xbench.xdut.pcas) v(xbench.xdut.nbias) v(xbench.xdut.io1g1) v(xbench.xdut.fb1) v(xbench.xdut.fb2) v(xbench.xdut.t1a) v(xbench.xdut.t2a) v(xbench.ibias) v(xbench.xdut.xcombiner.sum)
+save i(Vsense) v(xbench.xdut.vc) v(xbench.xdut.vr1) v(xbench.xdut.vr2) v(xbench.xdut.xladder.tap1) v(xbench.xdut.xladder.tap2) v(xbench.xdut.xladder.shunt_gate) v(xbench.xdut.replica) v(xbench.xdut.servo) v(xbench.xdut.pbias) v(xbench.xdut.pcas) v(xbench.xdut.nbias) v(xbench.xdut.io1g1) v(xbench.xdut.fb1) v(xbench.xdut.fb2) v(xbench.xdut.t1a) v(xbench.xdut.t2a) v(xbench.ibias) v(xbench.xdut.xcombiner.sum)
 * control 0.3 and 0.9 V, named 0p3 and 0p9
 foreach tenth 3 9
   alter Vdrive dc = 0.$tenth
@@ -30,7 +30,7 @@ foreach tenth 3 9
   let tap1 = mag(v(xbench.xdut.xladder.tap1))
   let tap2 = mag(v(xbench.xdut.xladder.tap2))
   let shunt_gate = mag(v(xbench.xdut.xladder.shunt_gate))
-  let replica = mag(v(xbench.xdut.xladder.replica))
+  let replica = mag(v(xbench.xdut.replica))
   let servo_vsg = mag(1 - v(xbench.xdut.servo))
   let pbias_vsg = mag(1 - v(xbench.xdut.pbias))
   let pcas_vsg = mag(1 - v(xbench.xdut.pcas))

@@ -1,22 +1,9 @@
-.subckt combiner vdd vss io1g1 fb2 iout pbias nbias pcas pdh pdl
+.subckt combiner vdd vss io1g1 fb2 pin nin iout nbias pcas pdh pdl
 
-* PMOS COPY OF SQUARER-1 IO1
-XMcp1A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit, eight make 2 Io1
-XMcp1B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp2A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp2B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp3A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp3B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp4A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp4B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp5A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp5B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp6A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp6B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp7A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp7B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
-XMcp8A pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ collector unit
-XMcp8B pin io1g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ second finger
+* The copies of 2 Io1 (pin) and Io2 (nin) sit in the core's arrays, beside the devices they
+* copy. The combiner holds their drains with cascodes and folds the difference onto iout.
+
+* IO1 CASCODES
 XMpc1 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ collector cascode unit, eight against the collector's four, so pin matches its inner node
 XMpc2 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XMpc3 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
@@ -26,27 +13,7 @@ XMpc6 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 
 XMpc7 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 XMpc8 sum pcas pin vdd sky130_fd_pr__pfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
 
-* NMOS COPY OF SQUARER-2 IO2
-XMsk1 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback-diode unit of the core, twenty against its twenty copy Io2
-XMsk2 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk3 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk4 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk5 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk6 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk7 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk8 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk9 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk10 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk11 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk12 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk13 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk14 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk15 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk16 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk17 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk18 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk19 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
-XMsk20 nin fb2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode unit
+* IO2 CASCODES
 XMnc1 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit, sixteen for Io2, gm/ID 21 at L = 1 (gmid_nfet_01v8_lvt_tt), lvt so its bias fits under vdd at ss_cold
 XMnc2 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
 XMnc3 sum ncas nin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode unit
@@ -107,8 +74,4 @@ XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58
 XMoffo out_gate pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ output gate to vdd
 XMoffb ncas pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink cascode to vss
 
-* WIRE LOAD
-Cwsum sum vss 5f $ wire estimate
-Cwpin pin vss 5f $ wire estimate, across the eight copy units
-Cwnin nin vss 3f $ wire estimate
 .ends

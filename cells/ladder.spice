@@ -1,4 +1,8 @@
-.subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin
+.subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin replica replica_copy
+
+* The string regulator's loop is broken at a port pair: replica is the string's replica tap and
+* replica_copy the copy units' sources and p-well. The level above ties them, and a bench can
+* open the loop there on the drawn ladder, whose extraction renumbers the devices inside.
 
 * REPLICA OF THE PAIR UNIT
 * The replica tap is held at Vgs(unit at 0.25 uA) - Vgs(four units at 50 nA in all), so every tap
@@ -29,14 +33,14 @@ XMdiode2_upper replica_gate replica_gate diode_mid2 vss sky130_fd_pr__nfet_01v8_
 XMdiode2_lower diode_mid2 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMdiode3_upper replica_gate replica_gate diode_mid3 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair unit, upper half
 XMdiode3_lower diode_mid3 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy0_upper shunt_gate replica_gate copy_mid0 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, weak inversion at 12 nA
-XMcopy0_lower copy_mid0 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy1_upper shunt_gate replica_gate copy_mid1 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
-XMcopy1_lower copy_mid1 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy2_upper shunt_gate replica_gate copy_mid2 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 3 of 4
-XMcopy2_lower copy_mid2 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
-XMcopy3_upper shunt_gate replica_gate copy_mid3 replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 4 of 4
-XMcopy3_lower copy_mid3 replica_gate replica replica sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy0_upper shunt_gate replica_gate copy_mid0 replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 1 of 4, own p-well on its source, weak inversion at 12 nA
+XMcopy0_lower copy_mid0 replica_gate replica_copy replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy1_upper shunt_gate replica_gate copy_mid1 replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 2 of 4
+XMcopy1_lower copy_mid1 replica_gate replica_copy replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy2_upper shunt_gate replica_gate copy_mid2 replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 3 of 4
+XMcopy2_lower copy_mid2 replica_gate replica_copy replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMcopy3_upper shunt_gate replica_gate copy_mid3 replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit 4 of 4
+XMcopy3_lower copy_mid3 replica_gate replica_copy replica_copy sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMcopy_feed_upper shunt_gate pbias copy_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ 50 nA into the copy, width trims tap2 to 0.718 V at tt
 XMcopy_feed_lower copy_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20 as=0.3422 ad=0.3422 ps=2.94 pd=2.94 $ lower half
 * The shunt takes its supply through a switch on pbias. Without a reference the copy carries
@@ -185,7 +189,16 @@ XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet
 XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
 XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF, dominant pole of the servo loop
-XRzero servo_zero vss vss sky130_fd_pr__res_high_po_0p35 l=230 $ about 240 kohm, a zero near the crossover; 160 left 42.8 deg of servo margin at ss, 1.62 V, 70 C with res low, and 240 left the clamp 42.8 deg at ff_hot with res high
+XRzero0 servo_zero zero1 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ 230 kohm at tt in all, a zero near the crossover; a 160 um resistor left 42.8 deg of servo margin at ss, 1.62 V, 70 C with res low, and 240 um left the clamp 42.8 deg at ff_hot with res high; ten units of 22.13 um with their nine extra contact ends make the value of one 230 um resistor
+XRzero1 zero1 zero2 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero2 zero2 zero3 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero3 zero3 zero4 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero4 zero4 zero5 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero5 zero5 zero6 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero6 zero6 zero7 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero7 zero7 zero8 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero8 zero8 zero9 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero9 zero9 vss vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
 XMfloor_clamp vdd nbias sense_out vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds sense_out near nbias - Vth, about 0.1 V
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower
@@ -201,19 +214,4 @@ XMclamp_off clamp_gate pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=
 XMdrive_off sense_out pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drive off
 XMservo_off sout pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ follower sources off
 
-* WIRE LOAD
-Cw_sin sin vss 10f $ wire estimate, eight source units
-Cw_sout sout vss 5f $ wire estimate
-Cw_sense_out sense_out vss 3f $ wire estimate
-Cw_shunt_gate shunt_gate vss 3f $ wire estimate
-Cw_tap2 tap2 vss 5f $ wire estimate, string to follower
-Cw_tap1 tap1 vss 5f $ wire estimate, string to follower
-Cw_clamp_tap clamp_tap vss 5f $ wire estimate, string to follower
-Cw_servo_tap servo_tap vss 5f $ wire estimate, string to sense pair
-Cw_replica replica vss 3f $ wire estimate
-Cw_replica_gate replica_gate vss 3f $ wire estimate
-Cw_limit_gate limit_gate vss 5f $ wire estimate, 17 limit units
-Cw_clamp_gate clamp_gate vss 3f $ wire estimate
-Cw_clamp_source clamp_source vss 3f $ wire estimate
-Cw_sense_source sense_source vss 3f $ wire estimate
 .ends

@@ -25,8 +25,9 @@ XB3L b3_mid vin tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 p
 XB4U vdd vin b4_mid vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 of 3
 XB4L b4_mid vin tailb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ big device, unit 3 lower half
 
-* The big devices carry the unused Io2 straight to vdd. At L = 22.5 their higher drain
-* voltage moves IB' by less than 2% against a matching diode load.
+* The big devices carry the unused Io2 straight to vdd. With their drains 0.8 V above the small
+* devices', a series unit carries 4 to 8% more at the same gate (tt, 3 to 170 nA), which the
+* squarer's IB' and c as measured on the range bench include.
 
 * TAIL SINKS
 XTA1 taila nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1 uA reference unit, Vdsat near 0.1 V under the 0.2 V tail

@@ -77,6 +77,41 @@ def output(rows, levels=(0.3, 0.9)):
 
 
 LISTING = [("xdut.x1.xm1", "n"), ("xdut.xm2", "p"), ("xdut.x1.xmsw1", "n")]
+SWITCHES = {"xdut.x1.xmsw1"}
+
+# Names as an extraction gives them: the switches are found by their terminals alone.
+RENUMBERED = """
+.subckt ladder vdd vss pdl pbias tap2
+X0 string_foot pdl vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.5
+X1 vdd pbias shunt_source vdd sky130_fd_pr__pfet_01v8 ad=1 pd=5 as=1 ps=5 w=4 l=0.5
+X2 tap2 shunt_gate shunt_source vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=5 as=1 ps=5 w=2 l=2
+X3 net_n3_4 pbias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=5 as=1 ps=5 w=2 l=8
+.ends
+.subckt combiner vdd vss nbias out_gate
+X0 vss nbias out_gate vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=2 l=8
+X1 sum nbias vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=2 l=8
+.ends
+.subckt legexpo vdd vss pdl pbias nbias
+xladder vdd vss pdl pbias tap2 ladder
+xcombiner vdd vss nbias out_gate combiner
+XMsw vdd pbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends
+"""
+
+
+def test_switches_found_by_their_terminals_on_a_renumbered_netlist():
+    found = set(headroom.switches(headroom.subcircuits(RENUMBERED), "legexpo", "xdut"))
+    assert found == {"xdut.xladder.x0", "xdut.xladder.x1", "xdut.xcombiner.x0"}
+
+
+def test_a_switch_name_alone_is_no_switch():
+    found = set(headroom.switches(headroom.subcircuits(RENUMBERED), "legexpo", "xdut"))
+    assert "xdut.xmsw" not in found and "xdut.xladder.x3" not in found
+
+
+def test_the_switched_device_itself_is_judged():
+    found = set(headroom.switches(headroom.subcircuits(RENUMBERED), "legexpo", "xdut"))
+    assert "xdut.xladder.x2" not in found and "xdut.xcombiner.x1" not in found
 
 
 def test_deck_runs_both_ends_of_the_control_range():
@@ -94,7 +129,7 @@ def test_pmos_margin_uses_magnitudes():
 @pytest.mark.parametrize("first, second, expected", [(0.2, 0.5, "xdut.x1.xm1"), (0.5, 0.2, "xdut.xm2")])
 def test_takes_the_least_margin_in_either_order(first, second, expected):
     rows = [("xdut.x1.xm1", first + 0.1, 0.1, 1e-6), ("xdut.xm2", -(second + 0.1), -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
-    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING), skip=SWITCHES)
     assert path == expected
     assert margin == pytest.approx(0.2)
 
@@ -108,22 +143,22 @@ def test_takes_the_worse_control_level_in_either_order(low, high, expected):
         ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6),
     ]
     values = headroom.margins(output(rows), LISTING)
-    (level, path), margin = headroom.worst(values)
+    (level, path), margin = headroom.worst(values, skip=SWITCHES)
     assert (level, path) == (expected, "xdut.x1.xm1")
     assert margin == pytest.approx(0.05)
-    assert headroom.worst(values, 0.3)[1] == pytest.approx(low)
-    assert headroom.worst(values, 0.9)[1] == pytest.approx(high)
+    assert headroom.worst(values, 0.3, skip=SWITCHES)[1] == pytest.approx(low)
+    assert headroom.worst(values, 0.9, skip=SWITCHES)[1] == pytest.approx(high)
 
 
 def test_switches_and_off_devices_are_not_judged():
     rows = [("xdut.x1.xm1", 0.05, 0.1, 1e-12), ("xdut.xm2", -0.4, -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
-    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING))
+    (level, path), margin = headroom.worst(headroom.margins(output(rows), LISTING), skip=SWITCHES)
     assert path == "xdut.xm2"
 
 
 def test_negative_margin_is_reported():
     rows = [("xdut.x1.xm1", 0.05, 0.15, 1e-6), ("xdut.xm2", -0.4, -0.1, -1e-6), ("xdut.x1.xmsw1", 0.01, 0.2, 1e-6)]
-    assert headroom.worst(headroom.margins(output(rows), LISTING))[1] == pytest.approx(-0.1)
+    assert headroom.worst(headroom.margins(output(rows), LISTING), skip=SWITCHES)[1] == pytest.approx(-0.1)
 
 
 def test_missing_device_fails():

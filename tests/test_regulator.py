@@ -3,41 +3,40 @@ import pytest
 
 import regulator
 
-COPIES = "".join(
-    f"XMcopy{unit}_upper shunt_gate replica_gate copy_mid{unit} replica sky130_fd_pr__nfet_01v8 W=2 L=11.25 $ copy\n"
-    f"XMcopy{unit}_lower copy_mid{unit} replica_gate replica replica sky130_fd_pr__nfet_01v8 W=2 L=11.25\n"
-    for unit in range(4)
-)
-NETLIST = f""".subckt bias vdd vss
-.ends bias
-.subckt ladder vdd vss tap2
-XMcopy_feed_upper shunt_gate pbias copy_feed_mid vdd sky130_fd_pr__pfet_01v8 W=1.18 L=20
-{COPIES}XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8
-XR20 replica s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12
-.ends ladder
-"""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_copy_moves_to_the_new_port():
-    text = regulator.opened_ladder(NETLIST)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt ladder_opened vdd vss tap2 replica replica_loop"
-    assert lines[-1] == ".ends ladder_opened"
-    assert "XMcopy2_lower copy_mid2 replica_gate replica_loop replica_loop sky130_fd_pr__nfet_01v8 W=2 L=11.25" in lines
-    assert "XMcopy0_upper shunt_gate replica_gate copy_mid0 replica_loop sky130_fd_pr__nfet_01v8 W=2 L=11.25 $ copy" in lines
-    assert "XMreturn replica return_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=8" in lines
-    assert "XR20 replica s19 vss sky130_fd_pr__res_high_po_0p35 l=12.12" in lines
-    assert ".subckt bias" not in text
+def ladder_ports():
+    header = next(line for line in (ROOT / "cells/ladder.spice").read_text().splitlines() if line.startswith(".subckt"))
+    return header.split()[2:]
 
 
-def test_missing_copy_unit_fails():
-    with pytest.raises(ValueError):
-        regulator.opened_ladder(NETLIST.replace("XMcopy3_lower", "XMspare3_lower"))
+def ladder_line(text):
+    return next(line.split() for line in text.splitlines() if line.startswith("xladder"))
 
 
-def test_missing_ladder_fails():
-    with pytest.raises(ValueError):
-        regulator.opened_ladder(NETLIST.replace("ladder", "stack"))
+@pytest.mark.parametrize("alone", [False, True])
+def test_ladder_opened_at_its_replica_port_pair(alone):
+    words = ladder_line(regulator.deck("header.spice", "netlist.spice", alone))
+    ports = ladder_ports()
+    assert words[-1] == "ladder" and len(words) == len(ports) + 2
+    nodes = dict(zip(ports, words[1:-1]))
+    assert (nodes["replica"], nodes["replica_copy"]) == ("replica", "replica_loop")
+
+
+def test_converter_deck_places_every_block_and_the_wiring():
+    text = regulator.deck("header.spice", "netlist.spice", alone=False)
+    models = {line.split()[-1] for line in text.splitlines() if line.startswith("x")}
+    assert {"bias", "ladder", "core", "combiner", "legexpo_wires", "load"} <= models
+
+
+def test_alone_deck_has_the_ladder_only():
+    text = regulator.deck("header.spice", "netlist.spice", alone=True)
+    models = [line.split()[-1] for line in text.splitlines() if line.startswith("x") and "opened" not in line]
+    assert models == ["ladder"]
+    assert "Vtails tail 0 0.2" in text
 
 
 FREQUENCY = np.logspace(1, 8, 561)
@@ -65,4 +64,4 @@ def test_missing_level_fails(tmp_path):
 
 def test_main_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert regulator.main() == 1
+    assert regulator.main([]) == 1
