@@ -30,9 +30,10 @@ pytest: $(SETUP)
 signoff: $(SETUP) layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
 
+BLOCKS := core ladder combiner bias
 layout: $(SETUP)
 	mkdir -p build/gds
-	$(PYTHON) layout/core.py build/gds/core.gds
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 tables:
 	$(PYTHON) scripts/gmid.py

@@ -17,6 +17,7 @@ LAYERS = [
     ((67, 20), "li1", "#7e57c2", 0.5),
     ((68, 20), "met1", "#1e88e5", 0.45),
     ((69, 20), "met2", "#fb8c00", 0.6),
+    ((89, 44), "capm", "#90a4ae", 0.5),
 ]
 
 
@@ -34,7 +35,7 @@ def main(gds, target):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"core, generated from {gds} by scripts/plot_layout.py", fontsize=8)
+    axes.set_title(f"{cell.name}, generated from {gds} by scripts/plot_layout.py", fontsize=8)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(target)

@@ -33,3 +33,4 @@ One note for each failure met while building the converter, with its cause and f
 | [string-supply-path](string-supply-path.md) | ladder |
 | [string-tap-impedance](string-tap-impedance.md) | ladder |
 | [combiner-sum-coupling](combiner-sum-coupling.md) | combiner |
+| [bias-finger-bin](bias-finger-bin.md) | bias |

@@ -15,3 +15,5 @@ A larger XRzero brings the zero down, but the same zero sets the clamp's loop wh
 Each row is the servo and clamp benches at the resistor crossings and the points next to them (signoff sim; the 160 and 240 rows are full `make crossings` runs). 260 and 280 um also took the servo's own margin at 0.3 V control and ff_hot with res high to 39.9 and 30.7 deg.
 
 Fix: 230 um, where both loops keep 45 deg at every corner and crossing. The margins at the resistor crossings stay thin, because the zero is a resistor against a capacitor and moves with both corners.
+
+The ladder's layout draws XRzero as ten units in series (XRzero0 to XRzero9), each 22.13 um, which with their nine extra contact ends have the resistance of the single 230 um resistor (229.8 kohm at tt, against 238.5 kohm for ten 23 um units; operating point of the three at tt, uncommitted tree).
