@@ -47,6 +47,7 @@ XMcopy_feed_lower copy_feed_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.18 L=2
 * only leakage, the shunt gate floats near 1 V and the string drew 1.4 to 2.8 uA.
 XMshunt tap2 shunt_gate shunt_source vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the string, 1 uA at Vsg 0.64 V
 XMshunt_sw shunt_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W/L 8 against the pbias unit's 1, a few mV drop at the string current
+XMkick shunt_gate replica_gate tap2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ start kick, pulls the shunt's gate down beside the copy while the string is down and is off in operation (Vgs -0.03 to -0.2 V); wake-up at ss_cold on the drawn ladder 19.1 us against 20.2 without it (failure note ladder-drawn-wake)
 XCshunt shunt_gate vdd sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF to vdd, the loop's dominant pole, crossover about 65 kHz; referred to vdd it holds the shunt's Vsg against ripple, where a Miller capacitor to tap2 made the shunt a diode from vdd above the loop's bandwidth (failure note string-supply-path); 2 pF left the regulator 53 deg, 4 pF slowed wake-up at ss_cold to 22 us
 XCtap2 tap2 vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 $ 1 pF, holds the string's top to vss above the loop's bandwidth, against the followers' gate coupling that the servo and the clamp drive; second pole near 230 kHz
 

@@ -56,8 +56,10 @@ DNW_GAP = 3.6                          # from a substrate diffusion to a hole's 
 
 PORTS = ["vdd", "vss", "vctrl", "pbias", "nbias", "pdh", "pdl", "t1a", "t1b", "t2a", "t2b",
          "vc", "vr1", "vr2", "sout", "sin", "replica", "replica_copy"]
-LEFT_SPINES = ["vss", "vdd", "servo_zero", "string_foot", "replica", "clamp_tap", "tap2",
-               "servo_tap", "tap1", "shunt_gate", "sense_out", "replica_copy", "replica_gate",
+# The shunt's gate must follow vdd: its spine runs innermost, beside vdd's, so its tracks cross
+# no other spine. Each fF from it to a quiet net passes ripple to the string.
+LEFT_SPINES = ["shunt_gate", "vdd", "vss", "servo_zero", "string_foot", "replica", "clamp_tap", "tap2",
+               "servo_tap", "tap1", "sense_out", "replica_copy", "replica_gate",
                "return_gate", "shunt_source", "pbias", "nbias"]
 RIGHT_SPINES = ["vctrl", "vc", "vr1", "vr2", "ctrl_foot", "limit_gate", "clamp_source",
                 "clamp_gate", "extra_mid", "sense_source", "reference_out", "sout", "sin",
@@ -389,7 +391,8 @@ def mixed_row():
     lvt = [single(1.0, 1.0, "ctrl_foot", "ctrl_foot", "extra_mid"),
            single(4.0, 4.0, "reference_out", "reference_out", "vss"),
            single(4.0, 4.0, "reference_out", "sense_out", "vss"),
-           single(8.0, 1.0, "sense_out", "sout", "vss")]
+           single(8.0, 1.0, "sense_out", "sout", "vss"),
+           single(4.0, 2.0, "replica_gate", "shunt_gate", "tap2")]
     return [segment(plain), segment(lvt, lvt=True, gap=1.5)]
 
 

@@ -34,3 +34,5 @@ One note for each failure met while building the converter, with its cause and f
 | [string-tap-impedance](string-tap-impedance.md) | ladder |
 | [combiner-sum-coupling](combiner-sum-coupling.md) | combiner |
 | [bias-finger-bin](bias-finger-bin.md) | bias |
+| [ladder-drawn-wake](ladder-drawn-wake.md) | ladder |
+| [string-gate-coupling](string-gate-coupling.md) | ladder |
