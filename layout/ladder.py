@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from rows import (CUT, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM,
-                  RING_CLEARANCE, ROW_GAP, SD_LEN, SPINE_PITCH, STRIP_GAP, TAP, TAP_W, TRACK_PITCH,
-                  TRACK_W, VIA, VIA_CUT, Block, mim, single)
+from rows import (CUT, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, RING_CLEARANCE,
+                  ROW_GAP, SPINE_PITCH, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim,
+                  segment, single)
 
 DNWELL, POLYRES, RPM = (64, 18), (66, 13), (86, 20)
 
@@ -44,8 +44,6 @@ SENSE_W, SENSE_L = 1.0, 2.0
 CLAMP_W, CLAMP_L = 2.0, 1.0
 
 # WELL SPACING
-TAP_GAP = 0.33                         # diffusion to a well tap beside it, implants abutting
-TAP_EXTENT = TAP_GAP + TAP_W
 WELL_MARGIN = 0.4                      # n-well around a follower or the sense group
 HOLE_MARGIN = 0.6                      # p-well hole in the deep n-well around its diffusion
 DNW_ENCLOSURE = 1.6                    # deep n-well beyond its holes (nwell.6 asks 1.03)
@@ -74,116 +72,8 @@ def dummy(width, length, net):
     return (width, length, [net, net], [net])
 
 
-def segment(strips, lvt=False, tap=False, gap=STRIP_GAP):
-    return {"strips": strips, "lvt": lvt, "tap": tap, "gap": gap}
-
-
 def grow(box, margin):
     return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
-
-
-class Ladder(Block):
-    # SEGMENTED ROW
-    # rows.row with breaks: each segment has its own implant, optional lvtn and an optional
-    # well tap after its last strip, tied by li to that strip's last source/drain. The tracks
-    # still run the whole row, across the wells between segments.
-    def segmented_row(self, y_base, segments, x_centre=0.0, pmos=False):
-        strips = [strip for seg in segments for strip in seg["strips"]]
-        bottom_nets = list(dict.fromkeys(net for strip in strips for net in strip[2] if net))
-        top_nets = list(dict.fromkeys(net for strip in strips for net in strip[3]))
-        bottom_y = {net: y_base + 0.3 + index * TRACK_PITCH for index, net in enumerate(bottom_nets)}
-        diff_y0 = y_base + 0.3 + len(bottom_nets) * TRACK_PITCH + 0.3
-        width = max(strip[0] for strip in strips)
-        diff_y1 = diff_y0 + width
-        top_y = {net: diff_y1 + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets)}
-        row_top = diff_y1 + 0.6 + (len(top_nets) - 1) * TRACK_PITCH + 0.3
-
-        def strip_length(strip):
-            return len(strip[2]) * SD_LEN + len(strip[3]) * strip[1]
-
-        def segment_length(seg):
-            length = sum(strip_length(s) for s in seg["strips"]) + STRIP_GAP * (len(seg["strips"]) - 1)
-            return length + (TAP_EXTENT if seg["tap"] else 0.0)
-
-        total = sum(segment_length(seg) for seg in segments) + sum(seg["gap"] for seg in segments[1:])
-        x = x_centre - total / 2
-        sd_xs = {net: [] for net in bottom_nets}
-        gate_xs = {net: [] for net in top_nets}
-        boxes = []
-        for number, seg in enumerate(segments):
-            if number:
-                x += seg["gap"]
-            seg_x0 = x
-            for strip_w, gate_l, sd_nets, gate_nets in seg["strips"]:
-                y0 = diff_y0 + (width - strip_w) / 2
-                y1 = y0 + strip_w
-                length = len(sd_nets) * SD_LEN + len(gate_nets) * gate_l
-                self.rect(DIFF, x, y0, x + length, y1)
-                cursor = x
-                for index, net in enumerate(sd_nets):
-                    if net:
-                        centre = cursor + SD_LEN / 2
-                        self.sd_contact(centre, y0, y1, bottom_y[net])
-                        self.square(MCON, centre, bottom_y[net], CUT)
-                        sd_xs[net].append(centre)
-                    cursor += SD_LEN
-                    if index < len(gate_nets):
-                        gate = gate_nets[index]
-                        self.rect(POLY, cursor, y0 - 0.2, cursor + gate_l, top_y[gate] + 0.165)
-                        self.gate_contact(cursor + gate_l / 2, top_y[gate])
-                        gate_xs[gate].append(cursor + gate_l / 2)
-                        cursor += gate_l
-                x += length + STRIP_GAP
-            seg_x1 = x - STRIP_GAP
-            self.rect(PSDM if pmos else NSDM, seg_x0 - 0.2, diff_y0 - 0.2, seg_x1 + 0.2, diff_y1 + 0.2)
-            if seg["lvt"]:
-                self.rect(LVTN, seg_x0 - 0.25, diff_y0 - 0.4, seg_x1 + 0.25, diff_y1 + 0.4)
-            self.rect(NPC, seg_x0, diff_y1 + 0.35, seg_x1, row_top)
-            x = seg_x1
-            if seg["tap"]:
-                self.well_tap(seg_x1, y0, y1, NSDM if pmos else PSDM)
-                x += TAP_EXTENT
-            boxes.append((seg_x0, diff_y0, x, diff_y1))
-
-        for net, xs in sd_xs.items():
-            self.tracks.append((net, bottom_y[net], min(xs), max(xs)))
-        for net, xs in gate_xs.items():
-            self.tracks.append((net, top_y[net], min(xs), max(xs)))
-        return row_top + ROW_GAP, boxes
-
-    def well_tap(self, diff_x1, y0, y1, implant):
-        x0 = diff_x1 + TAP_GAP
-        centre = x0 + TAP_W / 2
-        self.rect(TAP, x0, y0, x0 + TAP_W, y1)
-        self.rect(implant, diff_x1 + 0.2, y0 - 0.2, x0 + TAP_W + 0.2, y1 + 0.2)
-        count = int((y1 - y0 - 0.2 - CUT) / 0.34 + 1e-9) + 1
-        first = (y0 + y1) / 2 - (count - 1) * 0.34 / 2
-        for index in range(count):
-            self.square(LICON, centre, first + index * 0.34, CUT)
-        self.rect(LI, centre - 0.165, first - 0.165, centre + 0.165, first + (count - 1) * 0.34 + 0.165)
-        middle = (y0 + y1) / 2
-        self.rect(LI, diff_x1 - SD_LEN / 2, middle - 0.165, centre, middle + 0.165)
-
-    def gap_taps(self, y, x0, x1, keep_out):
-        """A substrate tap strip across a row gap, broken around the wells it would cross."""
-        pieces = [(x0, x1)]
-        for box in keep_out:
-            if box[1] - 0.6 < y < box[3] + 0.6:
-                pieces = [piece for start, end in pieces
-                          for piece in ((start, min(end, box[0] - 0.6)), (max(start, box[2] + 0.6), end))
-                          if piece[1] - piece[0] > 2.0]
-        for start, end in pieces:
-            self.tap_strip(start, end, y, PSDM)
-            self.rect(PSDM, start - 0.2, y - TAP_W / 2 - 0.2, end + 0.2, y + TAP_W / 2 + 0.2)
-
-    def tied_strip(self, net, x0, x1, y, implant):
-        """A tap strip with met1 over its contacts, wired to its net's spine."""
-        self.tap_strip(x0, x1, y, implant)
-        self.rect(implant, x0 - 0.2, y - TAP_W / 2 - 0.2, x1 + 0.2, y + TAP_W / 2 + 0.2)
-        count = int((x1 - x0 - 1.0) / 0.5)
-        for index in range(count):
-            self.square(MCON, x0 + 0.5 + index * 0.5, y, CUT)
-        self.tracks.append((net, y, x0 + 0.5, x1 - 0.5))
 
 
 # RESISTOR ARRAY
@@ -438,7 +328,7 @@ def source_rows():
 
 def build(path):
     check_centroids()
-    ladder = Ladder("ladder")
+    ladder = Block("ladder")
     wells, holes = [], []
 
     # SUBSTRATE REGION
