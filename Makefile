@@ -68,7 +68,7 @@ crossings: layout
 scan: $(SETUP) layout
 	$(PYTHON) scripts/scan_table.py
 
-# plots and results tables of the datasheet and README, from the last make signoff and runs of
+# plots and results tables of the datasheet and README, from the last make signoff and its layouts, and runs of
 # the step and power-on benches, of the range sweep over temperature and of the range sweeps at
 # both ends of the supply range, which no row runs
 datasheet: $(SETUP)
@@ -80,4 +80,5 @@ datasheet: $(SETUP)
 	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 0 --at vdd=1.62,1.98 -j $(JOBS) --out build/line/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build doc
+	for block in $(BLOCKS); do $(PYTHON) scripts/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) scripts/results_table.py build/signoff build $$(git rev-parse --short HEAD)

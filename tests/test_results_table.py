@@ -33,3 +33,24 @@ def test_missing_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value\nspan,tt,abc\n")
     with pytest.raises(ValueError):
         results_table.values_of(tmp_path / "values.csv")
+
+
+def write_report(folder, block, figures):
+    (folder / block).mkdir(parents=True)
+    (folder / block / "report.json").write_text(results_table.json.dumps({"figures": figures}))
+
+
+def test_layout_figures_of_each_block(tmp_path):
+    write_report(tmp_path, "ladder", {"ladder.area_um2": 36480.3, "ladder.wiring_fF": 3394.0, "spec.x": 1})
+    assert results_table.layout_figures(tmp_path, "ladder") == (36480.3, 3394.0)
+
+
+def test_missing_or_garbled_layout_figures_fail(tmp_path):
+    with pytest.raises(ValueError):
+        results_table.layout_figures(tmp_path, "bias")
+    write_report(tmp_path, "bias", {"bias.area_um2": 6493.8})
+    with pytest.raises(ValueError):
+        results_table.layout_figures(tmp_path, "bias")
+    write_report(tmp_path, "core", {"core.area_um2": "large", "core.wiring_fF": 1.0})
+    with pytest.raises(ValueError):
+        results_table.layout_figures(tmp_path, "core")

@@ -83,17 +83,17 @@ Rows at the crossings of the supply and temperature ranges, on a locked corner m
 
 The core measures 50340 um^2 and its wiring capacitance is 4932 fF in all (core configuration, make signoff on 5496ad6). Every crossing, with the model and every block's shortest bench, is in doc/crossings.md, and the datasheet (doc/datasheet.md) has the curves, the model's parameters and noise, wake-up and control steps.
 
-![Iout against vctrl at the three corners, extracted core](doc/curve.png)
+![Iout against vctrl at the three corners, extracted blocks](doc/curve.png)
 
 ## Use
 
-The main job draws the core, runs the transfer curve on its extraction at the typical corner, prints its figures and writes a plot of Iout in dB against vctrl to build/curve_tt.png. Both commands install the Python packages of requirements.txt on their first run:
+The main job draws the four blocks, runs the transfer curve on their extractions at the typical corner, prints its figures and writes a plot of Iout in dB against vctrl to build/curve_tt.png. Both commands install the Python packages of requirements.txt on their first run:
 
     make sweep            # CORNER=ss_cold or ff_hot for the other corners
 
 Its last lines list the rows at that corner as met or missed, and the misses at the crossings that the corner's rows are moved to, apart.
 
-The tests run the measurement scripts' own tests, draw the core and then `signoff run` on each configuration in signoff/ (legexpo, the converter, of kind models, and core, the drawn block, of kind analog):
+The tests run the measurement scripts' own tests, draw the blocks and then `signoff run` on each configuration in signoff/ (legexpo, the converter, of kind models, and core, ladder, combiner and bias, the drawn blocks, of kind analog):
 
     make test
 
@@ -110,16 +110,16 @@ Four longer runs stay outside CI. `make crossings` runs the sweep, the model, ea
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines, with ngspice, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/core.toml` checks the drawn core in DRC (KLayout and Magic), matches it to its schematic with Netgen, extracts it and runs its loop bench. `signoff run signoff/legexpo.toml` simulates every bench on the extracted core at the typical, slow-cold and fast-hot corners, and a 30-sample fixed-seed mismatch run where matching matters. Its model bench simulates each block on its own at the corner, fits the Python model to those runs, and holds the model's dB curve to the converter's sweep (model_error). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs the `signoff` command, which is installed on the project's machines, with ngspice, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/core.toml` checks the drawn core in DRC (KLayout and Magic), matches it to its schematic with Netgen, extracts it and runs its loop bench; ladder.toml, combiner.toml and bias.toml do the same for their blocks with the string regulator's phase margin on the ladder alone and the power-down current of the combiner and of the bias block. `signoff run signoff/legexpo.toml` simulates every bench on the extracted blocks at the typical, slow-cold and fast-hot corners, and a 30-sample fixed-seed mismatch run where matching matters. Its model bench simulates each block on its own at the corner, fits the Python model to those runs, and holds the model's dB curve to the converter's sweep (model_error). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | hand-written SPICE, one block a file: squarer, core, combiner, ladder, bias, legexpo |
-| layout | the core's gdstk script; `make layout` writes build/gds/core.gds |
+| layout | one gdstk script a block (core, ladder, combiner, bias) and rows.py, the row, track, tap and MIM drawing they share; `make layout` writes build/gds/BLOCK.gds |
 | benches | ngspice decks, one for each row, and the Python scripts that compute figures from them |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
 | scripts | gm/ID sweep (tables/ is its output), plots and results tables of the datasheet, the crossings run, the scale-reference scan, the yield and mismatch tables, and the summary of make sweep |
 | model | the Python model of the curve, its noise and its mismatch, fitted by the model and groups benches |
 | tests | tests of the measurement scripts and the model, and the planted faults |
