@@ -18,7 +18,13 @@ Bcm vr1 0 V = 1.2 + 0.6*tanh(100*(0.2 - min(min(v(t1a), v(t1b)), min(v(t2a), v(t
 Vtaps vr2 vr1 0.234
 Ein vc vr1 diff 0 1
 
-Xdut vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b core
+Xdut vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b pin nin core
+
+* COMBINER'S COPIES
+* The 2 Io1 and Io2 units feed nothing back; their drains sit where the combiner's cascodes
+* hold them, near the collector's inner node and the feedback diode.
+Vpin pin 0 {vdd - 0.3}
+Vnin nin 0 0.6
 
 * LOOP BREAKS
 * Each fbo is held at its fb voltage and its current copied into fb, so both loops stay
