@@ -275,6 +275,68 @@ The review of the plan found that no bench moved vdd. Benches were added that do
      - Accepted; the capacitors carry no current, so power, power-down and the no-reference current do not move. The ladder's and combiner's layouts, drawn in a later issue, place them.
      - active_power, pd_current and noref_current rows.
 
+Review of the drawn blocks
+--------------------------
+
+The plan for drawing the ladder, the combiner and the bias block was read with its review (rows 26, 27 and 32 to 36), each block was drawn by a gdstk script of its own, and every converter row was run on the four extractions. The lines below are those cases and the ones met on the way. Unless a line says otherwise, figures come from ``make signoff`` on commit 63e2e8b (CI on a fresh clone), every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The combiner bench read its copy currents with @m probes on devices inside the combiner, which the extraction renumbers, and the copies were to move into the core (plan's review, rows 27 and 34).
+     - met project row that would fail at every point
+     - The eight 2 Io1 units and the twenty Io2 units sit in the core's collector and diode arrays (ports pin and nin). The bench places the drawn blocks as the macro does, with 0 V sources on pin, nin, fbo1 to fb1, fbo2 to fb2 and iout, and reads Io1 on the core's 1:1 copy. Iout is within 0.02 to 0.08% of 2 Io1 - Io2 over the control range at 1.62 and 1.98 V, against 0.37% on the former bench with ideal currents into the combiner's schematic.
+     - combiner_copy row in legexpo.toml.
+   * - The regulator bench opened the string regulator by renaming the copy devices, and the loop touches no port of the ladder (row 32).
+     - met row; locked row unmeasurable
+     - The ladder has a port pair at the break, replica (the string's tap) and replica_copy (the copy units' sources and p-well), tied in cells/legexpo.spice. The bench opens it there, in the converter and on the ladder alone, where it holds the tails at 0.2 V and the followers' source gate on a diode of one branch at 1 uA. Margins are 64.6, 61.4 and 68.4 deg in the converter and 64.9, 62.0 and 67.9 deg on the ladder alone at tt, ss_cold and ff_hot; the tests check the ladder's instance line against the subcircuit's ports.
+     - regulator_phase_margin and ladder_regulator_phase_margin rows; tests of the regulator bench.
+   * - The headroom bench left switches out by the letters sw and inv in their names, which the extraction replaces (row 33).
+     - three met saturation rows that would fail
+     - Switches are picked by their terminals, a gate on pd, pdh or pdl, or a channel between a rail and the net it switches (the shunt's supply switch, the output gate's release sinks), and a test on a netlist with extraction's names finds them and still judges the shunt that the switch feeds. Least margins are 14.0 mV at ss_cold, 86.6 mV at ss, 1.62 V, 70 C and 7.9 mV at ff, 1.62 V, 70 C, as before the drawing.
+     - sat_margin rows; tests of the headroom bench.
+   * - The wire estimates between the blocks sat in cells/legexpo.spice as ideal capacitors, which LVS of a drawn macro refuses (row 36), and the servo and clamp benches placed the blocks without them.
+     - check that cannot run; loads missing from two benches
+     - The estimates moved into the fixture's legexpo_wires, which the converter's decks place beside the macro on its inner nets by their hierarchical names (xdut.nbias), and which the servo, clamp, regulator and combiner benches place too. The blocks' own estimates are gone, since each block is extracted. The macro's configuration, which lists its blocks with an empty layout key (row 35), waits for the top level in signoff/pending.
+     - every converter row; macro entry of signoff/pending.
+   * - Once the ladder is drawn, the taps fault patched only its schematic, and the extraction would no longer match (row 26).
+     - faults check
+     - The patch exchanges the two tap followers' gates in the ladder's script as well, and the fault's build redraws it; the extraction matches the patched schematic and the span falls to -20.7 dB at tt (sweep_range, uncommitted tree).
+     - faults check: taps_exchanged and taps_exchanged_model caught.
+   * - The first drawing of the bias block split its 8/8 diodes into 4/8 fingers of another width bin, and the span at tt fell from 22.31 to 18.98 dB although LVS matched.
+     - met rows that would fail
+     - Mirror devices are drawn whole, each of the unit it copies (failure note bias-finger-bin). The extractions of the other blocks were compared with their schematics device by device: every device has its schematic's width and length but the combiner's output pfet, which copies nothing and is drawn as four 3 um fingers. The nominal DC figures are those of the schematics to the last digit (span 22.31, 22.38 and 22.00 dB).
+     - span, deviation and cover rows.
+   * - With the eight 2 Io1 units the core's PMOS array grew to eight units a row, wider than the feedback rows, whose tracks then ran out to the spines and loaded fb2 and io1g1 (547 and 463 fF of wiring, against 369 and 282 fF before).
+     - wake-up margin, area
+     - The array is six rows of four, in point symmetry about its centre; fb2 and io1g1 carry 512 and 448 fF and the core's area is 62,249 um^2 (70,807 with eight units a row, 50,340 before the copies moved in).
+     - wake row; core's area figure.
+   * - On the drawn ladder wake-up at ss_cold took 20.16 us against the 20 us limit (19.39 us at ff_hot), spread over 3.4 pF of the ladder's wiring with no single net to blame.
+     - met row that failed
+     - A start kick on the shunt's gate while the string is down (failure note ladder-drawn-wake). Wake-up is 13.95, 19.11 and 19.67 us at tt, ss_cold and ff_hot; ff_hot, set by the squarers' current feedback, keeps 0.33 us. The kick leaks in power-down, 19.9, 17.9 and 24.3 nA against 12.4 to 15.6 nA before.
+     - wake, wake_peak and pd_current rows.
+   * - On the drawn ladder supply ripple reached Iout at 12.9 to 15.5 dB/V near 100 kHz (2.9 dB/V on the ladder's schematic), through the shunt gate's wiring to quiet nets.
+     - met row with its margin halved
+     - The shunt gate's spine runs innermost beside vdd's (failure note string-gate-coupling). The modulation is 13.2, 13.3 and 13.5 dB/V and the line step 0.88, 0.78 and 0.96 dB at tt, ss_cold and ff_hot; the rest sits in the replica rows, where the copy units' drains must be.
+     - supply_rejection and line_step rows.
+   * - The zero resistor of the servo (230 um of res_high_po_0p35) cannot be drawn straight, and ten 23 um units would add nine contact ends, 3.8% more resistance.
+     - servo and clamp margins at the resistor crossings, 45.7 and 51.2 deg before
+     - Ten units of 22.13 um make the 230 um resistor's 229.8 kohm at tt; the ladder's schematic carries the same ten units.
+     - servo_phase_margin and clamp_phase_margin rows; ``make crossings``.
+   * - The combiner had a pbias port that reached no device (found while drawing it).
+     - a stray pin
+     - The port is gone from the combiner and from every bench that places it.
+     - combiner's LVS.
+   * - The reference's start-up (pbias within 1 mV) went from 3.6 to 4.0 us to 4.16 to 4.25 us with the drawn bias block and ladder, whose wiring loads pbias by about 190 fF.
+     - met row with 0.75 us of margin
+     - None yet. The start-up is the scale branch's current charging the pbias gates of every block, to which the wiring adds; no run has separated the two.
+     - reference_startup row.
+
 Results of the review runs
 --------------------------
 

@@ -1,15 +1,11 @@
-"""Rows of MOS strips, their metal tracks and spines, tap rings and strips, and MIM capacitors,
-shared by the block scripts. It draws units, rows and taps; it places no block and routes no
-net: each block script says where every row, spine and capacitor goes."""
-
 import gdstk
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, LVTN, NPC, HVTP = (93, 44), (94, 20), (125, 44), (95, 20), (78, 44)
-MET1_LABEL, MET2_LABEL, MET3_LABEL, MET4_LABEL = (68, 5), (69, 5), (70, 5), (71, 5)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+MET2_LABEL = (69, 5)
 
 # RULES AND PITCHES
 GRID = 0.005
