@@ -322,11 +322,11 @@ The plan for drawing the ladder, the combiner and the bias block was read with i
      - wake, wake_peak and pd_current rows.
    * - On the drawn ladder supply ripple reached Iout at 12.9 to 15.5 dB/V near 100 kHz (2.9 dB/V on the ladder's schematic), through the shunt gate's wiring to quiet nets.
      - met row with its margin halved
-     - The shunt gate's spine runs innermost beside vdd's (failure note string-gate-coupling). The modulation is 13.2, 13.3 and 13.5 dB/V and the line step 0.88, 0.78 and 0.96 dB at tt, ss_cold and ff_hot; the rest sits in the replica rows, where the copy units' drains must be.
-     - supply_rejection and line_step rows.
+     - The shunt gate's spine runs innermost beside vdd's (failure note string-gate-coupling). The modulation is 13.2, 13.3 and 13.5 dB/V and the line step 0.88, 0.78 and 0.96 dB at tt, ss_cold and ff_hot, and at most 16.8 dB/V and 1.02 dB at the crossings (ss, 1.62 V, 70 C, res low); the rest sits in the replica rows, where the copy units' drains must be.
+     - supply_rejection and line_step rows; ``make crossings``.
    * - The zero resistor of the servo (230 um of res_high_po_0p35) cannot be drawn straight, and ten 23 um units would add nine contact ends, 3.8% more resistance.
      - servo and clamp margins at the resistor crossings, 45.7 and 51.2 deg before
-     - Ten units of 22.13 um make the 230 um resistor's 229.8 kohm at tt; the ladder's schematic carries the same ten units.
+     - Ten units of 22.13 um make the 230 um resistor's 229.8 kohm at tt; the ladder's schematic carries the same ten units. At the crossings the servo keeps 45.9 deg (ss, 1.62 V, 70 C, res low) and the clamp 50.0 deg (ff, 1.98 V, 0 C), ``make crossings`` on 63e2e8b.
      - servo_phase_margin and clamp_phase_margin rows; ``make crossings``.
    * - The combiner had a pbias port that reached no device (found while drawing it).
      - a stray pin

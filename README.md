@@ -84,7 +84,7 @@ Rows at the crossings of the supply and temperature ranges, on a locked corner m
 | combiner_copy | at most 1 % | ff_hot vdd=1.98 | 0.07307 | extracted blocks | met |
 <!-- end of results -->
 
-The core measures 50340 um^2 and its wiring capacitance is 4932 fF in all (core configuration, make signoff on 5496ad6). Every crossing, with the model and every block's shortest bench, is in doc/crossings.md, and the datasheet (doc/datasheet.md) has the curves, the model's parameters and noise, wake-up and control steps.
+The drawn blocks measure 62249 um^2 (core), 36480 um^2 (ladder), 3760 um^2 (combiner) and 6494 um^2 (bias), 108984 um^2 in all before the top level is drawn (each block's configuration, make signoff on 63e2e8b); the datasheet gives their wiring capacitance and layouts. Every crossing, with the model and every block's shortest bench, is in doc/crossings.md, and the datasheet (doc/datasheet.md) has the curves, the model's parameters and noise, wake-up and control steps.
 
 ![Iout against vctrl at the three corners, extracted blocks](doc/curve.png)
 

@@ -231,15 +231,15 @@ Over the 90 samples of `make signoff` on commit 63e2e8b (extracted blocks) the s
 
 ## Crossings
 
-The sweep, the model and each block's shortest bench were run once at ten crossings of the supply, temperature and resistor ranges (`make crossings`, extracted core). The table is doc/crossings.md: the sweep, model, loop, square-law, combiner, headroom and no-reference columns from commit 3279ece, and the servo, regulator, clamp, ripple and line-step columns from 7b0b728, after the supply-rejection capacitors. The capacitors do not enter the DC columns.
+The sweep, the model and each block's shortest bench were run once at ten crossings of the supply, temperature and resistor ranges (`make crossings` on commit 63e2e8b, extracted blocks). The table is doc/crossings.md.
 
 - Every figure holds at every crossing. Span is 22.1 to 22.6 dB, deviation 1.52 to 1.81 dB, and nothing folds back below 0.3 V.
 - The model stays within 0.16 dB of the transistors at every crossing (0.159 dB at ff, 1.62 V, 0 C).
 - The resistor corners crossed against the transistor corners move the span by 0.1 dB or less, because nothing in the scale reference or the taps depends on the sheet resistance.
-- Supply rejection is 4.4 to 9.4 dB/V at worst and the line step moves Iout by 0.28 dB at most.
-- The thinnest margins are the servo's 45.7 deg at ss, 1.62 V, 70 C with low resistors (failure note servo-zero-reslow), the clamp's 51.2 deg at ff, 1.98 V, 0 C, and 7.9 mV of saturation margin at ff, 1.62 V, 70 C.
+- Supply rejection is 12.5 to 16.8 dB/V at worst and the line step moves Iout by 1.02 dB at most, both at ss, 1.62 V, 70 C with low resistors, through the shunt gate's wiring in the drawn ladder (failure note string-gate-coupling). On the ladder's schematic they were 4.4 to 9.4 dB/V and 0.28 dB (7b0b728).
+- The thinnest margins are the servo's 45.9 deg at ss, 1.62 V, 70 C with low resistors (failure note servo-zero-reslow), the clamp's 50.0 deg at ff, 1.98 V, 0 C, and 7.9 mV of saturation margin at ff, 1.62 V, 70 C.
 
-The span, deviation, fold-back, slope and saturation rows at the hot and cold crossings gate in CI as project rows on a moved locked corner. The scale reference's scan over all of these points is in doc/scale_scan.md.
+The span, deviation, fold-back, slope and saturation rows at the hot and cold crossings gate in CI as project rows on a moved locked corner. The scale reference's scan over all of these points is in doc/scale_scan.md, from an earlier commit with the core alone extracted.
 
 ## Layout
 
@@ -290,4 +290,4 @@ The combiner's cascodes sit in two rows of shared diffusion, its output pfet in 
 - Wake-up, power-on and the start-up of the scale reference are not run at the crossings.
 - The ripple and line-step benches run the nominal part only, with no mismatch samples. They move vdd alone: ripple on vss, and steps other than 100 mV in 1 us, are not run.
 - Below the control range the model takes the clamp as a hard floor on vc and the shifts from a 50 mV table, so its fold-back is rough (0.95 dB predicted against 0.64 dB on the transistors at ss, 1.62 V, 70 C, `make crossings` on 90adeb7, before the scale reference).
-- The crossings run outside CI, once, at the commits named in doc/crossings.md.
+- The crossings run outside CI, once, at the commit named in doc/crossings.md.
