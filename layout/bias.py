@@ -1,7 +1,6 @@
 import sys
 
-from rows import (LVTN, NSDM, NWELL, PSDM, RING_CLEARANCE, SD_LEN, SPINE_PITCH, STRIP_GAP, TAP_W,
-                  Block, single)
+from rows import LVTN, RING_CLEARANCE, SD_LEN, STRIP_GAP, TAP_W, Block, single
 
 # UNITS
 THRESHOLD_W, THRESHOLD_L = 2.8, 2.0     # each half of a threshold branch
@@ -100,19 +99,8 @@ def build(path):
 
     # SPINES AND RINGS
     half_width = max(box[2] for _, box in bias.rows) + 1.0
-    spine_x = {net: -half_width - index * SPINE_PITCH for index, net in enumerate(LEFT_SPINES)}
-    spine_x |= {net: half_width + index * SPINE_PITCH for index, net in enumerate(RIGHT_SPINES)}
-    ring_left = min(spine_x.values()) - RING_CLEARANCE - TAP_W
-    ring_right = max(spine_x.values()) + RING_CLEARANCE + TAP_W
-
-    bias.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
-    bias.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
-    for y in nmos_gaps:
-        bias.tap_strip(ring_left, ring_right, y, PSDM)
-    for y in pmos_gaps:
-        bias.tap_strip(ring_left, ring_right, y, NSDM)
-    bias.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
-    bias.wire(spine_x, PORTS)
+    bias.frame(half_width, LEFT_SPINES, RIGHT_SPINES, PORTS, nmos_top, well_bottom, pmos_top,
+               nmos_gaps, pmos_gaps)
 
     bias.library.write_gds(path)
 

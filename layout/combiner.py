@@ -1,7 +1,7 @@
 import sys
 
-from rows import (MET2, MET3, MIM_MARGIN, MIM_PAD, NSDM, NWELL, PSDM, RING_CLEARANCE,
-                  ROW_GAP, SPINE_PITCH, SPINE_W, TAP_W, VIA2, Block, mim, single)
+from rows import (MET2, MET3, MIM_MARGIN, MIM_PAD, NSDM, NWELL, RING_CLEARANCE, ROW_GAP, SPINE_W,
+                  TAP_W, VIA2, Block, mim, single)
 
 # UNITS
 PCAS_W, PCAS_L, PCAS_UNITS = 6.0, 1.0, 8
@@ -104,19 +104,8 @@ def build(path):
 
     # SPINES AND RINGS
     half_width = max(box[2] for _, box in combiner.rows) + 1.0
-    spine_x = {net: -half_width - index * SPINE_PITCH for index, net in enumerate(LEFT_SPINES)}
-    spine_x |= {net: half_width + index * SPINE_PITCH for index, net in enumerate(RIGHT_SPINES)}
-    ring_left = min(spine_x.values()) - RING_CLEARANCE - TAP_W
-    ring_right = max(spine_x.values()) + RING_CLEARANCE + TAP_W
-
-    combiner.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
-    combiner.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
-    for y in nmos_gaps:
-        combiner.tap_strip(ring_left, ring_right, y, PSDM)
-    for y in pmos_gaps:
-        combiner.tap_strip(ring_left, ring_right, y, NSDM)
-    combiner.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
-    combiner.wire(spine_x, PORTS)
+    spine_x, _, _ = combiner.frame(half_width, LEFT_SPINES, RIGHT_SPINES, PORTS, nmos_top, well_bottom,
+                                   pmos_top, nmos_gaps, pmos_gaps)
 
     # CAPACITORS
     # Both sit over the rows, which use no metal above met1 inside the spines; their met2 pads

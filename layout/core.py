@@ -1,6 +1,6 @@
 import sys
 
-from rows import NSDM, NWELL, PSDM, RING_CLEARANCE, SPINE_PITCH, TAP_W, Block, single
+from rows import RING_CLEARANCE, TAP_W, Block, single
 
 # UNITS
 PAIR_FLAVOUR = "nfet_01v8_lvt"  # adds the lvtn layer over the pair rows
@@ -151,19 +151,8 @@ def build(path):
 
     # SPINES
     half_width = max(box[2] for _, box in core.rows) + 1.0
-    spine_x = {net: -half_width - index * SPINE_PITCH for index, net in enumerate(LEFT_SPINES)}
-    spine_x |= {net: half_width + index * SPINE_PITCH for index, net in enumerate(RIGHT_SPINES)}
-    ring_left = min(spine_x.values()) - RING_CLEARANCE - TAP_W
-    ring_right = max(spine_x.values()) + RING_CLEARANCE + TAP_W
-
-    core.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
-    core.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
-    for y in nmos_gaps:
-        core.tap_strip(ring_left, ring_right, y, PSDM)
-    for y in pmos_gaps:
-        core.tap_strip(ring_left, ring_right, y, NSDM)
-    core.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
-    core.wire(spine_x, PORTS)
+    core.frame(half_width, LEFT_SPINES, RIGHT_SPINES, PORTS, nmos_top, well_bottom, pmos_top,
+               nmos_gaps, pmos_gaps)
 
     core.library.write_gds(path)
 

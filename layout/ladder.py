@@ -3,8 +3,8 @@ import sys
 import gdstk
 
 from rows import (CUT, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, RING_CLEARANCE,
-                  ROW_GAP, SPINE_PITCH, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim,
-                  segment, single)
+                  ROW_GAP, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim, segment,
+                  single)
 
 DNWELL, POLYRES, RPM = (64, 18), (66, 13), (86, 20)
 
@@ -403,19 +403,11 @@ def build(path):
     extent = max(max(abs(t[2]), abs(t[3])) for t in ladder.tracks)
     extent = max(extent, -array_box[0], array_box[2], -ring_well[0], ring_well[2], cap_span / 2)
     half_width = extent + 1.0
-    spine_x = {net: -half_width - index * SPINE_PITCH for index, net in enumerate(LEFT_SPINES)}
-    spine_x |= {net: half_width + index * SPINE_PITCH for index, net in enumerate(RIGHT_SPINES)}
-    ring_left = min(spine_x.values()) - RING_CLEARANCE - TAP_W
-    ring_right = max(spine_x.values()) + RING_CLEARANCE + TAP_W
-    ladder.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
-    ladder.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
+    _, ring_left, ring_right = ladder.frame(half_width, LEFT_SPINES, RIGHT_SPINES, PORTS, nmos_top,
+                                            well_bottom, pmos_top, pmos_gaps=pmos_gaps[:-1])
     keep_out = [grow(deep, DNW_NWELL)] + wells
     for y in gaps:
         ladder.gap_taps(y, ring_left, ring_right, keep_out)
-    for y in pmos_gaps[:-1]:
-        ladder.tap_strip(ring_left, ring_right, y, NSDM)
-    ladder.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
-    ladder.wire(spine_x, PORTS)
 
     ladder.library.write_gds(path)
 

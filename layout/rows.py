@@ -197,6 +197,25 @@ class Block:
             if net in ports:
                 self.cell.add(gdstk.Label(net, (x, snap((low + high) / 2)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
+    # SPINES AND RINGS
+    # Spines stand at a pitch outside half_width on both sides, a vss ring encloses the NMOS
+    # region and a vdd ring in one n-well the PMOS region, with tap strips in the row gaps.
+    def frame(self, half_width, left_spines, right_spines, ports, nmos_top, well_bottom, pmos_top,
+              nmos_gaps=(), pmos_gaps=()):
+        spine_x = {net: -half_width - index * SPINE_PITCH for index, net in enumerate(left_spines)}
+        spine_x |= {net: half_width + index * SPINE_PITCH for index, net in enumerate(right_spines)}
+        ring_left = min(spine_x.values()) - RING_CLEARANCE - TAP_W
+        ring_right = max(spine_x.values()) + RING_CLEARANCE + TAP_W
+        self.ring("vss", ring_left, 0.0, ring_right, nmos_top + RING_CLEARANCE, PSDM, "bottom")
+        self.ring("vdd", ring_left, well_bottom, ring_right, pmos_top + RING_CLEARANCE, NSDM, "top")
+        for y in nmos_gaps:
+            self.tap_strip(ring_left, ring_right, y, PSDM)
+        for y in pmos_gaps:
+            self.tap_strip(ring_left, ring_right, y, NSDM)
+        self.rect(NWELL, ring_left - 0.4, well_bottom - 0.4, ring_right + 0.4, pmos_top + RING_CLEARANCE + 0.4)
+        self.wire(spine_x, ports)
+        return spine_x, ring_left, ring_right
+
     # TAP RINGS AND STRIPS
     # A tap strip in a gap between rows, joined to the ring, keeps all diffusion within the
     # 15 um latch-up distance of a tap across wide rows.
