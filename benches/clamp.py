@@ -2,12 +2,11 @@
 """Figures of the clamp bench: phase margin of the servo through the holding clamp, and the
 overshoot and ringing of vc after a load step."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from post import report
 from tian import phase_margin, read_loop
 from wrdata import read_columns
 
@@ -64,15 +63,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(folder)
-    except ValueError as error:
-        print(f"clamp: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("clamp", figures)
 
 
 if __name__ == "__main__":

@@ -6,12 +6,11 @@ last 2 us before the next step (or the end); it must be flat there, within 0.05 
 last 5 us. The figure is the largest distance in dB from the settled value of the level that
 the supply is going to, from the step's start until the next step."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from post import report
 from wrdata import read_columns
 
 LEVELS = ("0.3", "0.9")
@@ -71,15 +70,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(folder)
-    except ValueError as error:
-        print(f"linestep: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("linestep", figures)
 
 
 if __name__ == "__main__":

@@ -4,12 +4,11 @@
 For a small ripple v on vdd, Iout moves by i, so its level moves by 20 log10(1 + i/Iout) dB,
 which is (20 / ln 10) i / Iout for small i: per volt of ripple, 8.686 |i| / Iout dB/V."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from post import report
 from wrdata import read_columns
 
 LEVELS = ("0.3", "0.6", "0.9")
@@ -61,15 +60,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(folder)
-    except ValueError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("ripple", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Settling time of the step bench: Iout within 0.5 dB of its operating point after each control edge."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from post import report
 from settle import BAND_DB, settle_time
 from wrdata import read_columns
 
@@ -55,15 +54,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(folder)
-    except ValueError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("step", figures, ".3f")
 
 
 if __name__ == "__main__":
