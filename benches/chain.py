@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Entry and settling of each node of the wake-up chain, from the pd edge."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from settle import stays_inside
+from wrdata import read_columns
+
+EDGE_S = 2e-6  # pd falls here in the bench
+BAND_V = 1e-3
+BAND_DB = 0.5
+NODES = ("iout", "threshold", "pbias", "nbias", "pcas", "shunt_gate", "tap2", "servo", "vc", "vr1", "vr2",
+         "fb1", "fb2", "io1g1", "out_gate")
+
+
+def outside_band(node, value, target):
+    """Samples outside the node's band: 0.5 dB for the output current, 1 mV for a node voltage."""
+    if node != "iout":
+        return ~(np.abs(value - target) <= BAND_V)
+    if target <= 0:
+        raise ValueError("operating output is not positive")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = np.abs(20 * np.log10(np.where(value > 0, value, np.nan) / target))
+    return ~(error <= BAND_DB)
+
+
+def enters(time, outside, edge=EDGE_S):
+    """Time from the edge of the first sample inside the band after it; None if none is."""
+    after = time >= edge
+    inside = np.nonzero(after & ~outside)[0]
+    if len(inside) == 0:
+        return None
+    return float(time[inside[0]]) - edge
+
+
+def chain(folder):
+    _, operating = read_columns(folder / "operating.txt", len(NODES))
+    time, transient = read_columns(folder / "chain.txt", len(NODES))
+    table = {}
+    for node, value, target in zip(NODES, transient, operating):
+        outside = outside_band(node, value, target[-1])
+        settled = stays_inside(time, outside, EDGE_S)
+        if settled is None:
+            raise ValueError(f"{node} is outside its band at the end of the run")
+        table[node] = (enters(time, outside), settled)
+    return table
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = chain(folder)
+    except ValueError as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+    for node, (entry, settled) in table.items():
+        print(f"{node}_enters_us = {entry * 1e6:.3f}")
+        print(f"{node}_us = {settled * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
