@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -135,3 +140,93 @@ def test_peaks_garbled_run_fails(tmp_path):
     (tmp_path / "wake_0.9.txt").write_text("0 1e-6 0\n1e-6 nan 0.5\n")
     with pytest.raises(ValueError):
         settle.peaks(tmp_path)
+
+
+# PRINTED FIGURES
+def printed(folder, monkeypatch, capsys, *args):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert settle.main(list(args)) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def failing_main(folder, monkeypatch, capsys, *args):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert settle.main(list(args)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("settle: ")
+    return captured.err
+
+
+def test_wake_prints_its_figures_and_the_excursion(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, "io1_sq2")
+    found = printed(tmp_path, monkeypatch, capsys)
+    names = [f"{signal}_{level}_us" for level in ("0p3", "0p9") for signal in settle.SIGNALS]
+    names += ["settle_us", "peak_over_db_0p3", "peak_over_db_0p9", "peak_over_db", "excursion_db_0p3"]
+    assert list(found) == names
+    expected = 3 * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert found["settle_us"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(2.0, 4.0), (4.0, 2.0)])
+def test_excursion_is_the_low_level_over_its_own_final_value(tmp_path, monkeypatch, capsys, low, high):
+    make_run(tmp_path, "iout")
+    fb_level = 0.3 + 0.1 * np.log(0.5e-6 / 1e-8)
+    fb = np.full_like(TIME, fb_level)
+    for level, final, height in (("0.3", 0.5e-6, low), ("0.9", 5e-6, high)):
+        write(tmp_path / f"operating_{level}.txt", np.zeros(1), np.array([final]), np.array([fb_level]), np.array([fb_level]))
+        write(tmp_path / f"wake_{level}.txt", TIME, spike(final, height * final), fb, fb)
+    found = printed(tmp_path, monkeypatch, capsys)
+    assert found["excursion_db_0p3"] == pytest.approx(20 * np.log10(low), abs=0.01)
+    assert found["peak_over_db_0p3"] == pytest.approx(20 * np.log10(low * 0.5e-6 / 5e-6), abs=0.01)
+
+
+def test_excursion_of_a_rising_output_is_zero(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, "iout")
+    assert printed(tmp_path, monkeypatch, capsys)["excursion_db_0p3"] == pytest.approx(0, abs=1e-6)
+
+
+# SHORT RUN AT ONE LEVEL
+SHORT = TIME <= 30e-6
+
+
+def test_short_run_at_the_low_level(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, "io1_sq1")
+    for level in settle.LEVELS:
+        time, columns = settle.read_columns(tmp_path / f"wake_{level}.txt", 3)
+        write(tmp_path / f"wake_{level}.txt", time[SHORT], *[column[SHORT] for column in columns])
+    (tmp_path / "wake_0.9.txt").unlink()
+    (tmp_path / "operating_0.9.txt").unlink()
+    found = printed(tmp_path, monkeypatch, capsys, "--levels", "0.3", "--end-us", "30")
+    assert list(found) == ["iout_0p3_us", "io1_sq1_0p3_us", "io1_sq2_0p3_us", "settle_us",
+                           "peak_over_db_0p3", "peak_over_db", "excursion_db_0p3"]
+    expected = 3 * np.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert found["settle_us"] == found["io1_sq1_0p3_us"] == pytest.approx(expected, rel=0.02)
+
+
+def test_run_that_ends_early_fails(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, "iout")
+    time, columns = settle.read_columns(tmp_path / "wake_0.9.txt", 3)
+    write(tmp_path / "wake_0.9.txt", time[SHORT], *[column[SHORT] for column in columns])
+    assert "ends at 30.00 us" in failing_main(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("name, text", [("wake_0.3.txt", None), ("replica.txt", None), ("operating_0.9.txt", ""),
+                                        ("wake_0.9.txt", "0 1e-6 0 0.5\n"), ("wake_0.3.txt", "time iout\n")])
+def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, name, text):
+    make_run(tmp_path, "iout")
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(text)
+    failing_main(tmp_path, monkeypatch, capsys)
+
+
+def test_script_exits_non_zero_on_an_empty_folder(tmp_path):
+    script = Path(settle.__file__)
+    result = subprocess.run([sys.executable, str(script)], cwd=script.parent, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "replica.txt: missing" in result.stderr
