@@ -153,7 +153,7 @@ def main(argv=None):
             end = END_S if args.end_us is None else args.end_us * 1e-6
             found = lines(wake(folder, levels=levels, end=end), peaks(folder, levels=levels))
             if "0.3" in levels:
-                # over its own final value, which is far below the top of the range
+                # top = 0 leaves the final value as the reference
                 excursion = peaks(folder, levels=("0.3",), top=0.0)["0.3"]
                 found.append(f"excursion_db_0p3 = {excursion:.3f}")
     except ValueError as error:
