@@ -117,12 +117,32 @@ def join(table, values, rows):
     return joined
 
 
+def not_run(rows, values):
+    """Rows of the benches that ran which have no value. A row moved with `at` is listed, because
+    the main job's own configuration leaves those rows to signoff run, and any other row is refused."""
+    benches = {rows[name]["figure"].split(".")[0] for name in values if name in rows}
+    missing = [name for name, row in rows.items()
+               if row["figure"].split(".")[0] in benches and name not in values]
+    unmoved = [name for name in missing if "at" not in rows[name]]
+    if unmoved:
+        raise ValueError(f"rows {', '.join(unmoved)} were not run")
+    return missing
+
+
+def moved_points(row):
+    """The points of a row moved with `at`, as its corners and settings."""
+    settings = " ".join(f"{name}={','.join(str(value) for value in values) if isinstance(values, list) else values}"
+                        for name, values in row["at"].items())
+    return f"{', '.join(row.get('corners', ['every corner']))} {settings}"
+
+
 def holds(value, row):
     return value >= row.get("min", -float("inf")) and value <= row.get("max", float("inf"))
 
 
-def summary(joined, rows, corner, pending):
-    """Lines of the summary and whether every binding row at the corner is met."""
+def summary(joined, rows, corner, pending, skipped=()):
+    """Lines of the summary and whether every binding row at the corner is met. The skipped rows
+    are crossing rows that were not run, listed apart and never judged."""
     at_corner, moved, elsewhere = [], [], []
     for entry in joined:
         row = rows[entry["name"]]
@@ -164,6 +184,10 @@ def summary(joined, rows, corner, pending):
         if met_moved:
             lines.append(f"  met    {', '.join(met_moved)}")
 
+    if skipped:
+        lines.append("CROSSING ROWS, NOT RUN BY make sweep")
+        lines += [f"  NOT RUN {name} at {moved_points(rows[name])}" for name in skipped]
+
     binding = [entry for entry in at_corner if not rows[entry["name"]].get("stretch")]
     failed = [entry["name"] for entry in binding if not entry["met"]]
     stretch = [entry["name"] for entry in at_corner if rows[entry["name"]].get("stretch") and not entry["met"]]
@@ -175,6 +199,8 @@ def summary(joined, rows, corner, pending):
         verdict += f", and the stretch rows {', '.join(stretch)} miss"
     if moved:
         verdict += f". At the moved points {len(missed_moved)} of {len(moved)} crossing rows miss, listed above"
+    if skipped:
+        verdict += f". The {len(skipped)} crossing rows listed above were not run (signoff run holds them)"
     lines.append(verdict + ".")
     return lines, not failed
 
@@ -186,8 +212,9 @@ def main(argv):
     folder, corner = Path(argv[0]), argv[1]
     try:
         rows = spec_rows("signoff/legexpo.toml")
-        joined = join(read_table(folder / "table.md"), read_values(folder / "values.csv"), rows)
-        lines, met = summary(joined, rows, corner, pending_rows("signoff/pending"))
+        values = read_values(folder / "values.csv")
+        joined = join(read_table(folder / "table.md"), values, rows)
+        lines, met = summary(joined, rows, corner, pending_rows("signoff/pending"), not_run(rows, values))
     except (OSError, ValueError) as error:
         print(f"make sweep: no summary, {error}", file=sys.stderr)
         return 1

@@ -142,7 +142,45 @@ def test_main_prints_and_exits(project, capsys):
     assert capsys.readouterr().out.splitlines()[-1].startswith("make sweep: at tt all 2 binding rows are met")
 
 
+def corner_only(text):
+    return "".join(line for line in text.splitlines(keepends=True) if "hot" not in line and "cold" not in line)
+
+
+def test_crossing_rows_left_out_are_listed_as_not_run(project, capsys):
+    (project / "table.md").write_text(corner_only(TABLE))
+    (project / "values.csv").write_text(corner_only(VALUES))
+    assert sweep_summary.main([str(project), "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[lines.index("CROSSING ROWS, NOT RUN BY make sweep") + 1:-1] == [
+        "  NOT RUN span_hot at ss_cold temp=70",
+        "  NOT RUN deviation_cold at ff_hot temp=0 vdd=1.62,1.98"]
+    assert "CROSSING ROWS, THEIR `at` APPLIED TO tt" not in lines
+    assert lines[-1] == ("make sweep: at tt all 2 binding rows are met, and the stretch rows span_24db miss. "
+                         "The 2 crossing rows listed above were not run (signoff run holds them).")
+
+
+def test_only_the_rows_left_out_are_not_run(project):
+    rows = sweep_summary.spec_rows("signoff/legexpo.toml")
+    values = sweep_summary.read_values(project / "values.csv")
+    assert sweep_summary.not_run(rows, values) == []
+    del values["deviation_cold"]
+    assert sweep_summary.not_run(rows, values) == ["deviation_cold"]
+
+
+def test_moved_run_and_not_run_rows_are_not_mixed(project):
+    lines, _ = run(project)
+    assert not any("NOT RUN" in line for line in lines)
+    assert "were not run" not in lines[-1]
+
+
 # BROKEN INPUTS
+def test_corner_row_left_out_fails(project, capsys):
+    (project / "table.md").write_text(TABLE.replace("| Cover at tt | at least 0 | 0.8774 | dB | tt | 0.8774 | 0.8774 | met on the schematic |\n", ""))
+    (project / "values.csv").write_text(VALUES.replace("cover_typical,tt,0.8774,dB,schematic\n", ""))
+    assert sweep_summary.main([str(project), "tt"]) == 1
+    assert "rows cover_typical were not run" in capsys.readouterr().err
+
+
 def test_missing_table_fails(project, capsys):
     (project / "table.md").unlink()
     assert sweep_summary.main([str(project), "tt"]) == 1
