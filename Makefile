@@ -14,10 +14,11 @@ $(SETUP): requirements.txt
 # main job: the transfer curve at one corner, its figures and a plot
 SWEEP_RUN = build/sweep/$(CORNER)
 sweep: $(SETUP) layout
-	@# signoff sim exits non-zero on any missed row, the crossing rows moved to this corner
-	@# included, so its rows are judged by the summary, which fails without a table
+	@# sweep/legexpo.toml leaves out the crossing rows, which would add ten points to the run.
+	@# signoff sim exits non-zero on any missed row, stretch rows included, so the rows are judged by the summary,
+	@# which fails without a table and lists the crossing rows as not run
 	rm -rf $(SWEEP_RUN)
-	-signoff sim signoff/legexpo.toml sweep --corner $(CORNER) -j $(JOBS) --out $(SWEEP_RUN)
+	-signoff sim sweep/legexpo.toml sweep --corner $(CORNER) -j $(JOBS) --out $(SWEEP_RUN)
 	@plotted=0; \
 	$(PYTHON) scripts/plot_curve.py build/curve_$(CORNER).png $(CORNER)=$(SWEEP_RUN)/spec/sweep/$(CORNER)/sweep.txt || plotted=1; \
 	$(PYTHON) scripts/sweep_summary.py $(SWEEP_RUN)/spec $(CORNER) && exit $$plotted
