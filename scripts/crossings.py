@@ -11,10 +11,10 @@ CONFIG = "crossings/legexpo.toml"
 CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "tt_cold_low_supply", "ss_cold_reslow",
              "ff_hot_reshigh", "ss_hot_reslow", "ff_hot_low_supply_reshigh"]
 BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref", "ripple",
-           "linestep"]
+           "linestep", "wake", "startup", "wake_chain"]
 
 # COLUMNS
-# (bench, figure, heading, limit as (kind, value) or None)
+# (bench, figure, heading, limit as (kind, value), ("between", (low, high)) or None)
 COLUMNS = [
     ("sweep", "span_db", "span dB", ("min", 20)),
     ("sweep", "min_slope_db_per_v", "least slope dB/V", ("min", 0)),
@@ -34,6 +34,10 @@ COLUMNS = [
     ("noref", "supply_na", "no-reference nA", ("max", 200)),
     ("ripple", "worst_db_per_v", "ripple dB/V", ("max", 20)),
     ("linestep", "worst_db", "line step dB", ("max", 1.5)),
+    ("wake", "settle_us", "wake-up us", ("max", 20)),
+    ("wake", "peak_over_db", "wake-up peak dB", ("between", (-3, 3))),
+    ("startup", "pbias_us", "reference start-up us", ("max", 5)),
+    ("wake_chain", "nbias_us", "nbias settling us", None),
 ]
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\w.]+)*): (.*)$")
 SAVED = Path("build/crossings")
@@ -74,12 +78,20 @@ def figures(output, bench, corner):
 
 
 def judge(ends, limit):
-    """Worst value of a figure against its limit, and whether it is met."""
+    """Worst value of a figure against its limit, and whether it is met. Between two bounds the
+    worst is the value with the least margin to either of them."""
     if limit is None:
         return ends[0], None
     kind, bound = limit
-    value = min(ends) if kind == "min" else max(ends)
-    return value, (value >= bound if kind == "min" else value <= bound)
+    if kind == "between":
+        low, high = bound
+        value = min(ends, key=lambda end: min(end - low, high - end))
+        return value, low <= value <= high
+    if kind == "min":
+        return min(ends), min(ends) >= bound
+    if kind == "max":
+        return max(ends), max(ends) <= bound
+    raise ValueError(f"unknown limit {limit}")
 
 
 def table(results, run):
