@@ -61,7 +61,7 @@ groups: $(SETUP)
 	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/mismatch_groups.md' ':!doc/yield.md' || echo ' with uncommitted changes')" > $(GROUPS_RUN)/groups.commit
 	$(PYTHON) scripts/mismatch_table.py $(GROUPS_RUN)/run $(YIELD_RUN) doc/mismatch_groups.md
 
-# the sweep and each block's shortest bench at the crossings of the specification's ranges, outside CI
+# the sweep, each block's shortest bench and the wake-up benches at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 

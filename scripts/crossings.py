@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the sweep and each block's shortest bench at every crossing and writes the table."""
+"""Runs the sweep, each block's shortest bench and the wake-up benches at every crossing and writes the table."""
 
 import re
 import subprocess

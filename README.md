@@ -94,7 +94,7 @@ The main job draws the four blocks, runs the transfer curve on their extractions
 
     make sweep            # CORNER=ss_cold or ff_hot for the other corners
 
-Its last lines list the rows at that corner as met or missed, and the misses at the crossings that the corner's rows are moved to, apart.
+It simulates the corner's own point only. Its configuration, sweep/legexpo.toml, holds the locked limits and the sweep bench but not the ten crossing rows of signoff/legexpo.toml, which would add a full sweep at each of their supplies and temperatures. `make sweep JOBS=1` at tt took 4.1 minutes on commit a6e0720 on a machine shared with other runs, nearly all of it the one sweep on the extracted blocks. Its last lines list the rows at that corner as met or missed, then name the crossing rows as not run, which `signoff run` holds in CI.
 
 The tests run the measurement scripts' own tests, draw the blocks and then `signoff run` on each configuration in signoff/ (legexpo, the converter, of kind models, and core, ladder, combiner and bias, the drawn blocks, of kind analog):
 
@@ -104,7 +104,7 @@ After `make signoff`, the datasheet's plots and the results tables here and in t
 
     make datasheet
 
-Four longer runs stay outside CI. `make crossings` runs the sweep, the model, each block's shortest bench and the supply benches at ten crossings of the supply, temperature and resistor ranges and writes doc/crossings.md. `make scan` runs the scale-reference scan at every corner and crossing and writes its tables into doc/scale_scan.md. `make yield` runs the 30-sample span and deviation rows at all three corners and writes doc/yield.md. `make groups` then finds each device group's share of the output's mismatch and writes doc/mismatch_groups.md, with the model's sigma against the samples of `make yield`.
+Four longer runs stay outside CI. `make crossings` runs the sweep, the model, each block's shortest bench, the supply benches and the wake-up, start-up and wake-up chain benches at ten crossings of the supply, temperature and resistor ranges and writes doc/crossings.md. `make scan` runs the scale-reference scan at every corner and crossing and writes its tables into doc/scale_scan.md. `make yield` runs the 30-sample span and deviation rows at all three corners and writes doc/yield.md. `make groups` then finds each device group's share of the output's mismatch and writes doc/mismatch_groups.md, with the model's sigma against the samples of `make yield`.
 
     make crossings
     make scan
@@ -126,5 +126,6 @@ The project needs the `signoff` command, which is installed on the project's mac
 | scripts | gm/ID sweep (tables/ is its output), plots and results tables of the datasheet, the crossings run, the scale-reference scan, the yield and mismatch tables, and the summary of make sweep |
 | model | the Python model of the curve, its noise and its mismatch, fitted by the model and groups benches |
 | tests | tests of the measurement scripts and the model, and the planted faults |
+| sweep | the main job's configuration, the converter's without its crossing rows |
 | crossings | corners outside the specification's three, run by `make crossings` |
 | doc | datasheet, design review, scale-reference scan, yield and mismatch tables, notes on design failures |
