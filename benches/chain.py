@@ -13,6 +13,9 @@ from wrdata import read_columns
 EDGE_S = 2e-6  # pd falls here in the bench
 BAND_V = 1e-3
 BAND_DB = 0.5
+# A run that stops soon after the edge reads as settled once its last few samples are in the
+# band, so a shorter run is refused.
+HOLD_S = 30e-6
 NODES = ("iout", "threshold", "pbias", "nbias", "pcas", "shunt_gate", "tap2", "servo", "vc", "vr1", "vr2",
          "fb1", "fb2", "io1g1", "out_gate")
 
@@ -40,6 +43,8 @@ def enters(time, outside, edge=EDGE_S):
 def chain(folder):
     _, operating = read_columns(folder / "operating.txt", len(NODES))
     time, transient = read_columns(folder / "chain.txt", len(NODES))
+    if time[-1] - EDGE_S < HOLD_S:
+        raise ValueError(f"run ends {(time[-1] - EDGE_S) * 1e6:.1f} us after the pd edge, under {HOLD_S * 1e6:g} us")
     table = {}
     for node, value, target in zip(NODES, transient, operating):
         outside = outside_band(node, value, target[-1])
