@@ -70,8 +70,8 @@ scan: $(SETUP) layout
 	$(PYTHON) scripts/scan_table.py
 
 # plots and results tables of the datasheet and README, from the last make signoff and its layouts, and runs of
-# the step and power-on benches, of the range sweep over temperature and of the range sweeps at
-# both ends of the supply range, which no row runs
+# the step and power-on benches, of the range sweep over temperature, of the range sweeps at
+# both ends of the supply range and of the wake-up chain, which no row runs
 datasheet: $(SETUP)
 	for corner in tt ss_cold ff_hot; do \
 	  for bench in step poweron; do signoff sim signoff/legexpo.toml $$bench --corner $$corner -j $(JOBS) --out build/$$bench/$$corner || exit 1; done; \
@@ -80,6 +80,9 @@ datasheet: $(SETUP)
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/legexpo.toml sweep_range --corner $$corner --samples 0 --at vdd=1.62,1.98 -j $(JOBS) --out build/line/$$corner || exit 1; \
 	done
+	@# the wake-up chain at ss, 1.62 V and 70 C, the latest crossing, and at ff_hot
+	signoff sim signoff/legexpo.toml wake_chain --corner ss_cold --at temp=70 -j $(JOBS) --out build/wake_chain/ss_hot
+	signoff sim signoff/legexpo.toml wake_chain --corner ff_hot -j $(JOBS) --out build/wake_chain/ff_hot
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/legexpo/spec build doc
 	for block in $(BLOCKS); do $(PYTHON) scripts/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) scripts/results_table.py build/signoff build $$(git rev-parse --short HEAD)

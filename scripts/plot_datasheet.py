@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the bench folders of one signoff run."""
 
+import io
 import sys
 from pathlib import Path
 
@@ -9,10 +10,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import chain  # noqa: E402
 import curve  # noqa: E402
 import ripple  # noqa: E402
 from model import legexpo  # noqa: E402
@@ -119,6 +122,87 @@ def poweron(runs, doc):
                         2, 1.0, 20.0, "time (us), supply ramped from 0 V, up at 20 us", (-20, 25), doc / "poweron.png")
 
 
+# WAKE-UP CHAIN
+# run folder under RUNS/wake_chain, corner, moved settings, title
+CHAIN_RUNS = (("ss_hot", "ss_cold", {"temp": 70.0}, "ss, 1.62 V, 70 C"),
+              ("ff_hot", "ff_hot", {}, "ff, 1.98 V, 70 C"))
+CHAIN_GROUPS = (("bias", ("threshold", "pbias", "nbias", "pcas")),
+                ("ladder", ("shunt_gate", "tap2", "servo", "vc", "vr1", "vr2")),
+                ("core and combiner", ("fb1", "fb2", "io1g1", "out_gate")))
+CHAIN_TICKS_MV = (-1000, -100, -10, -1, 0, 1, 10, 100, 1000)
+
+
+def chain_settings(name, corner):
+    """Moved settings of a point folder such as ss_cold_temp_70.0; None if it is not at corner."""
+    if name != corner and not name.startswith(corner + "_"):
+        return None
+    words = name[len(corner) + 1:].split("_") if name != corner else []
+    if len(words) % 2:
+        return None
+    try:
+        return {key: float(value) for key, value in zip(words[::2], words[1::2])}
+    except ValueError:
+        return None
+
+
+def read_chain(run, corner, settings):
+    """Final values, transient and settling of each node of one wake_chain run."""
+    points = sorted(path for path in (Path(run) / "spec/wake_chain").glob("*") if path.is_dir())
+    if len(points) != 1:
+        raise ValueError(f"{run}: {len(points)} points of the wake_chain bench, not one")
+    folder = points[0]
+    if chain_settings(folder.name, corner) != settings:
+        raise ValueError(f"{folder}: not the wake_chain run at {corner} {settings}")
+    _, operating = read_columns(folder / "operating.txt", len(chain.NODES))
+    time, transient = read_columns(folder / "chain.txt", len(chain.NODES))
+    settled = {node: times[1] for node, times in chain.chain(folder).items()}
+    return {"time": time, "final": {node: value[-1] for node, value in zip(chain.NODES, operating)},
+            "trace": dict(zip(chain.NODES, transient)), "settled": settled}
+
+
+def wake_chain(runs, doc):
+    """Iout in dB and every node of the wake-up chain against its final value, at the latest crossing and ff_hot."""
+    found = [(title, read_chain(runs / "wake_chain" / name, corner, settings))
+             for name, corner, settings, title in CHAIN_RUNS]
+    figure, axes = plt.subplots(1 + len(CHAIN_GROUPS), len(found), figsize=(7, 8), dpi=DPI, sharex=True, sharey="row")
+    for column, (title, run) in enumerate(found):
+        time_us = run["time"] * 1e6
+        iout = run["trace"]["iout"]
+        shown = iout > 0
+        output = axes[0, column]
+        output.plot(time_us[shown], 20 * np.log10(iout[shown] / run["final"]["iout"]), color="k", lw=0.9,
+                    label=f"iout, {run['settled']['iout'] * 1e6:.1f} us")
+        output.axhspan(-chain.BAND_DB, chain.BAND_DB, color="0.88", zorder=0)
+        output.set_ylim(-30, 20)
+        output.set_title(title, fontsize=9)
+        for panel, (group, nodes) in zip(axes[1:, column], CHAIN_GROUPS):
+            for node in nodes:
+                panel.plot(time_us, (run["trace"][node] - run["final"][node]) * 1e3, lw=0.8,
+                           label=f"{node}, {run['settled'][node] * 1e6:.1f} us")
+            # symlog keeps the 1 mV band and the swings of a volt on one axis
+            panel.set_yscale("symlog", linthresh=chain.BAND_V * 1e3)
+            panel.set_yticks(CHAIN_TICKS_MV, [f"{tick:g}" for tick in CHAIN_TICKS_MV])
+            panel.axhspan(-chain.BAND_V * 1e3, chain.BAND_V * 1e3, color="0.88", zorder=0)
+            if column == 0:
+                panel.set_ylabel(f"{group} (mV)", fontsize=8)
+        for panel in axes[:, column]:
+            panel.axvline(chain.EDGE_S * 1e6, color="0.4", lw=0.8, ls="--")
+            panel.grid(True, lw=0.3)
+            panel.tick_params(labelsize=7)
+            panel.legend(fontsize=6, title="settled after pd falls", title_fontsize=6, loc="upper right", handlelength=1.2,
+                         framealpha=1)
+        axes[-1, column].set_xlabel("time (us), pd falls at 2 us", fontsize=8)
+    axes[0, 0].set_ylabel("Iout over final (dB)", fontsize=8)
+    figure.tight_layout()
+    # 15 traces on 8 panels make a full-colour PNG of about 150 kB, so it is saved with a palette
+    # of 256 colours, about a third of that
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(256).save(doc / "wake_chain.png", optimize=True)
+    print(f"wrote {doc / 'wake_chain.png'}")
+
+
 # LEVEL AGAINST TEMPERATURE
 def temperature(runs, doc):
     folders = sorted((runs / "temperature/spec/sweep_range").glob("tt_temp_*"), key=lambda path: float(path.name.split("_")[-1]))
@@ -218,6 +302,7 @@ def main(spec, runs, doc):
     wake(spec, doc)
     step(runs, doc)
     poweron(runs, doc)
+    wake_chain(runs, doc)
     temperature(runs, doc)
     noise(spec, doc)
     supply_rejection(spec, doc)
@@ -229,4 +314,7 @@ def main(spec, runs, doc):
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         sys.exit("usage: plot_datasheet.py SIGNOFF_SPEC_FOLDER RUNS_FOLDER DOC_FOLDER")
-    sys.exit(main(*(Path(argument) for argument in sys.argv[1:])))
+    try:
+        sys.exit(main(*(Path(argument) for argument in sys.argv[1:])))
+    except ValueError as error:
+        sys.exit(f"plot_datasheet: {error}")
