@@ -100,7 +100,7 @@ The tests run the measurement scripts' own tests, draw the blocks and then `sign
 
     make test
 
-After `make signoff`, the datasheet's plots and the results tables here and in the datasheet are written from that run's bench folders, with runs of the control-step and power-on benches, of the range sweep from 0 to 70 C at tt and of the range sweeps at 1.62 and 1.98 V at each corner (DC line sensitivity), which no row holds:
+After `make signoff`, the datasheet's plots and the results tables here and in the datasheet are written from that run's bench folders, with runs of the control-step and power-on benches, of the range sweep from 0 to 70 C at tt, of the range sweeps at 1.62 and 1.98 V at each corner (DC line sensitivity) and of the wake-up chain at ss, 1.62 V and 70 C and at ff_hot, which no row holds:
 
     make datasheet
 
