@@ -42,4 +42,33 @@ XMnoff nbias pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.
 XMnc pcas nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half an nbias unit, 0.43 to 0.5 uA
 XMc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ L = 12 leaves 0.04 V of Vds - Vdsat on a collector unit at Io1 = 8 uA
 XMcoff pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ power-down clamp
+* WAKE-UP WINDOW
+* For a few microseconds after pd falls, six more scale pair units join the pbias branch, so the
+* whole bias runs at three times its current while pbias, nbias, pcas and the blocks behind them
+* charge, still from the reference's own diode and its series switch. The timer is reset in
+* power-down, so a short sleep and a long one start the same window, and pd rising inside it
+* powers everything down as before. Once the timer sits at vdd, nothing new conducts.
+XMtimer_feed timer pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/8 of a pbias unit: 0.37 uA in the window at tt, 0.12 uA after it
+XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 W=27.39 L=27.39 $ 1.5 pF: the window closes about 4 us after pd falls (wake-up scan of 1.2 to 2.5 pF)
+XMtimer_reset timer pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the timer in about 50 ns of power-down
+XMwindow_p window timer vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter on the timer; L = 1 for pA leakage, no static current once the timer is at vdd
+XMwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as its pfet
+XMboost_sw0 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost_sw1 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost_sw2 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost_sw3 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost_sw4 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost_sw5 pbias window boost_top vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ window switch, one a boost unit, a few mV at 0.35 uA
+XMboost0_upper boost_top threshold boost_mid0 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 1 of 6, the scale pair unit: the window's current follows the reference
+XMboost0_lower boost_mid0 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMboost1_upper boost_top threshold boost_mid1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 2 of 6, the scale pair unit: the window's current follows the reference
+XMboost1_lower boost_mid1 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMboost2_upper boost_top threshold boost_mid2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 3 of 6, the scale pair unit: the window's current follows the reference
+XMboost2_lower boost_mid2 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMboost3_upper boost_top threshold boost_mid3 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 4 of 6, the scale pair unit: the window's current follows the reference
+XMboost3_lower boost_mid3 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMboost4_upper boost_top threshold boost_mid4 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 5 of 6, the scale pair unit: the window's current follows the reference
+XMboost4_lower boost_mid4 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+XMboost5_upper boost_top threshold boost_mid5 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 6 of 6, the scale pair unit: the window's current follows the reference
+XMboost5_lower boost_mid5 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 .ends

@@ -1,7 +1,7 @@
 import sys
 
-from rows import (MET2, MET3, MIM_MARGIN, MIM_PAD, NSDM, NWELL, RING_CLEARANCE, ROW_GAP, SPINE_W,
-                  TAP_W, VIA2, Block, mim, single)
+from rows import (MIM_MARGIN, MIM_PAD, NSDM, NWELL, RING_CLEARANCE, ROW_GAP, TAP_W, Block, mim,
+                  reach_spine, single, strap)
 
 # UNITS
 PCAS_W, PCAS_L, PCAS_UNITS = 6.0, 1.0, 8
@@ -55,21 +55,6 @@ def pmos_rows():
                 single(CLAMP_W, CLAMP_L, "pdl", "out_gate", "vdd")]
     detector = [single(DETECT_W, DETECT_L, "io1g1", "out_gate", "vdd")]
     return [("cascodes_p", cascodes, False), ("detector", detector, True)]
-
-
-# CAPACITOR STRAPS
-# The plates reach their spines on met3, since a met2 strap would cross the spines between.
-def strap(block, x_from, spine_x, y):
-    block.rect(MET3, min(x_from, spine_x - 0.3), y - 0.4, max(x_from, spine_x + 0.3), y + 0.4)
-    for offset in (-0.2, 0.2):
-        block.square(VIA2, spine_x, y + offset, 0.2)
-
-
-def reach_spine(block, net, spine_x, y):
-    """Stretches a net's spine to y, where a strap lands."""
-    ys = [track_y for name, track_y, _, _ in block.tracks if name == net]
-    nearest = min(ys, key=lambda track_y: abs(track_y - y))
-    block.rect(MET2, spine_x - SPINE_W / 2, min(nearest, y - 0.6), spine_x + SPINE_W / 2, max(nearest, y + 0.6))
 
 
 def build(path):

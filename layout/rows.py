@@ -281,3 +281,18 @@ def mim(block, x0, y0, width, length):
     via_array(block, VIA3, top_pad[0] + 0.15, y0 + 0.4, top_pad[2] - 0.15, y1 - 0.4)
     via_array(block, VIA2, top_pad[0] + 0.15, y0 + 0.15, top_pad[2] - 0.15, y1 - 0.15)
     return bottom_pad, top_pad
+
+
+# CAPACITOR STRAPS
+# The plates reach their spines on met3, since a met2 strap would cross the spines between.
+def strap(block, x_from, spine_x, y):
+    block.rect(MET3, min(x_from, spine_x - 0.3), y - 0.4, max(x_from, spine_x + 0.3), y + 0.4)
+    for offset in (-0.2, 0.2):
+        block.square(VIA2, spine_x, y + offset, 0.2)
+
+
+def reach_spine(block, net, spine_x, y):
+    """Stretches a net's spine to y, where a strap lands."""
+    ys = [track_y for name, track_y, _, _ in block.tracks if name == net]
+    nearest = min(ys, key=lambda track_y: abs(track_y - y))
+    block.rect(MET2, spine_x - SPINE_W / 2, min(nearest, y - 0.6), spine_x + SPINE_W / 2, max(nearest, y + 0.6))
