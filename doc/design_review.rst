@@ -337,6 +337,141 @@ The plan for drawing the ladder, the combiner and the bias block was read with i
      - None yet. The start-up is the scale branch's current charging the pbias gates of every block, to which the wiring adds; no run has separated the two.
      - reference_startup row.
 
+Review of the wake-up for every part
+------------------------------------
+
+Runs of the wake-up outside CI on commit 359b361, every block extracted, missed the 20 us row at the slow hot crossings (20.90 us at ss, 1.62 V, 70 C, 20.33 us at ss, 1.98 V, 70 C) and for 7 of 30 samples of another draw at ff_hot (18.76 to 20.70 us); the reference's start-up was at its 5 us edge there, and no bench woke the converter after a short sleep (plan's review, rows 40 to 45 and 50). The wake-up chain was measured first, on a7483d1 (wake_chain bench, 0.3 V control, every block extracted), as the time after pd falls at which each node enters its band and stays in it (1 mV for voltages, 0.5 dB for the output):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Node
+     - ss, 1.62 V, 70 C: enters, us
+     - settles, us
+     - ff_hot: enters, us
+     - settles, us
+   * - threshold (reference diode)
+     - 
+     - 0.68
+     - 
+     - 0.65
+   * - pbias
+     - 3.28
+     - 5.00
+     - 2.91
+     - 4.25
+   * - nbias
+     - 5.18
+     - 10.20
+     - 4.55
+     - 8.07
+   * - pcas
+     - 6.94
+     - 15.28
+     - 6.17
+     - 13.93
+   * - shunt gate
+     - 12.90
+     - 17.86
+     - 
+     - 11.35
+   * - tap2
+     - 14.46
+     - 21.36
+     - 12.87
+     - 18.09
+   * - servo
+     - 9.80
+     - 17.84
+     - 6.81
+     - 15.93
+   * - vc
+     - 9.30
+     - 18.80
+     - 
+     - 18.67
+   * - vr1
+     - 16.12
+     - 21.30
+     - 
+     - 19.41
+   * - vr2
+     - 15.86
+     - 21.82
+     - 
+     - 19.67
+   * - fb1
+     - 9.80
+     - 16.60
+     - 
+     - 17.93
+   * - fb2
+     - 7.34
+     - 18.98
+     - 6.75
+     - 14.29
+   * - io1g1
+     - 8.70
+     - 16.56
+     - 
+     - 18.53
+   * - out_gate
+     - 
+     - 15.04
+     - 
+     - 14.13
+   * - iout
+     - 10.82
+     - 20.90
+     - 9.75
+     - 19.67
+
+The budget splits in two. About 5 us go to the bias lines in series, pbias, then nbias made from it, then pcas from nbias (0.45 uA into about 1.3 pF), each a gate capacitance charged by about 1 uA. At ss and 70 C the tail is the string regulator: the shunt gate slews about 0.1 V/us on its 3 pF, tap2 overshoots by about 10 mV, and vr2 with it, so the output at 0.3 V undershoots by 1.1 dB at 20 us. At ff_hot the tail is one slow mode, a time constant of about 2.2 us shared by vc, vr1, vr2, fb1, io1g1 and the servo: the squarers' current feedback (loop gain 0.45 on fb at about 15 pF and io1g at more than 30 pF). An empty cell is a node that was in its band at the start or that crossed it once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Wake-up missed at the slow hot crossings, 20.90 us at ss, 1.62 V, 70 C and 20.33 us at ss, 1.98 V, 70 C, and no run looked there (row 40).
+     - binding row missed where CI did not look
+     - A wake-up window in the bias block: for 2.5 to 3.3 us after pd falls six more scale pair units join the pbias branch through switches, so the whole bias runs at three times its current, from the reference's own diode after its series switch. A 0.6 pF MIM timer fed by 1/16 of a pbias unit closes it through an inverter that trips near the nfet threshold; the timer is emptied in power-down, and pd rising inside the window powers everything down as before. Wake-up is 19.54 and 19.08 us at ss, 70 C, 1.62 and 1.98 V, and 15.92 us at ff, 1.62 V, 70 C; 15.43, 17.76 and 16.40 us at tt, ss_cold and ff_hot (13.95, 19.11 and 19.67 before). The 16 us design target is not reached: the window's length is bound by the reference's start-up (next line), and presets and single-line boosts gave no reliable gain (failure notes wake-window-length, wake-presets, wake-shunt-cap).
+     - wake_ss_hot and wake_ff_low_supply rows; wake row.
+   * - Under mismatch 7 of 30 samples of another draw at ff_hot missed (row 41).
+     - binding row for every part
+     - The same window. The short wake bench (0.3 V control, ending 28 us after pd falls) runs 30 samples at ff_hot and at ss_cold: 15.59 to 17.33 us at ff_hot and 17.36 to 18.11 us at ss_cold, every sample within the row.
+     - wake_samples row.
+   * - The reference's start-up was 4.98 us at ss, 1.62 V, 70 C against its 5 us row (row 42).
+     - met row at its edge
+     - The window brings pbias down three times faster but moves its level, and pbias must return when the window closes; every longer window gained wake-up and broke this row (failure note wake-window-length). Start-up is 4.16 and 4.79 us at ss, 70 C, 1.62 and 1.98 V, 3.82 us at ff, 1.62 V, 70 C, and 4.02, 4.03 and 3.99 us at tt, ss_cold and ff_hot. nbias stays on the scale reference (row 50) and settles at 6.0 to 7.8 us.
+     - reference_startup_ss_hot and reference_startup_ff_low_supply rows; reference_startup row.
+   * - At 0.3 V the output passes about six times its final value for about 3 us at every wake-up (row 43).
+     - product hazard, no row
+     - Reported beside the peak row in the datasheet's wake-up table. Not brought down: 16.4, 13.9 and 19.0 dB over its final value at tt, ss_cold and ff_hot (16.2, 13.9 and 18.0 dB before the window), 16.7 and 17.3 dB at ss, 70 C. A 2 pF shunt capacitor brought it to 15.4 dB at ss, 70 C but broke the supply rejection row (failure note wake-shunt-cap).
+     - excursion_db_0p3 of the wake bench, datasheet.
+   * - After a short sleep the collector gates keep their working level, and no bench woke the converter after one (row 45).
+     - binding row, untested case
+     - The window's timer is emptied by a switch on pdh in power-down, so every sleep starts the same window; the slower start after a sleep is designed for, not removed. A first, 1.5 pF window passed 5 uA by 5.41 dB at tt after a 0.5 us sleep, because the output is released at once while the bias runs fast; with the short window the peak after a sleep is at most 2.17 dB. Wake-up after a 0.5 us sleep is 14.20, 16.30 and 13.21 us, after a 3 us sleep 14.92, 16.94 and 16.04 us, at tt, ss_cold and ff_hot. Small pdh switches on io1g1, io1g2 and fb1 in the core cut the peak after a 0.5 us sleep at tt from 1.80 to 1.13 dB (bias schematic with a 1 pF window, uncommitted tree) and were not added, since they need a power-down port on the core.
+     - wake_sleep_0p5 and wake_sleep_3 rows.
+   * - The window must not conduct without the reference or in power-down (row 31), nor add to the steady state (71.14 of 72 uW).
+     - budgets of the plan
+     - Its current is the scale pair units' on the reference's diode, and the timer's inverter draws nothing once the timer is at vdd. Active power is 71.14 uW at tt as before; power-down 20.2, 18.1 and 24.6 nA (19.9, 17.9 and 24.3 before); with ibias open the supply draws 3.5, 1.9 and 9.8 nA (1.2, 0.6 and 4.0 before), since the six more lvt units leak with the window open and the threshold near vss.
+     - active_power, pd_current and noref_current rows.
+   * - The area step with the best return of sigma at 0.3 V per microsecond was to be tried again where the margin covers its recorded cost (row 50).
+     - sampled deviation row pending
+     - Not tried: collector units of 30/20 cost 3 to 4 us at ff_hot, and the worst ff_hot sample keeps 2.67 us (17.33 us). Recorded as attempt 6 of the deviation_samples row in signoff/pending.
+     - deviation_samples row in signoff/pending.
+   * - ``make sweep`` on a fresh clone took 11 minutes, because it moved the ten crossing rows to its corner and ran each point's full sweep.
+     - main job too slow to use
+     - ``make sweep`` runs its own configuration (the limits and the sweep bench without the crossing rows), so only the corner's point is simulated, and lists the crossing rows as not run; a test keeps that configuration in step with legexpo.toml. It took 4.1 minutes at tt on a6e0720; the crossings stay in CI and in ``make crossings``, which now runs the wake-up and start-up benches too.
+     - tests of the sweep configuration and summary; README.
+
+Unless a line says otherwise, the figures above come from ``signoff sim`` of the wake, startup, wake_sleep, power, pd, noref and wake_low benches on the tree of commit COMMIT (every block extracted), and the "before" figures from the datasheet of 63e2e8b and the runs of the issue on 359b361.
+
 Results of the review runs
 --------------------------
 

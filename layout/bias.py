@@ -11,9 +11,10 @@ HALF_W = 4.0                            # XMnc, half a unit
 SWITCH_L = 0.5
 CASCODE_W, CASCODE_L = 1.0, 12.0
 BOOST_UNITS = 6                         # window's scale pair units
-TIMER_CAP = 27.39                       # 1.5 pF MIM
-TIMER_W, TIMER_L = 1.0, 8.0
-WINDOW_L = 1.0
+TIMER_CAP = 17.32                       # 0.6 pF MIM
+TIMER_W, TIMER_L = 0.5, 8.0
+WINDOW_N_W, WINDOW_N_L = 4.0, 0.5          # the timer inverter's strong pull-down
+WINDOW_P_W, WINDOW_P_L = 1.0, 4.0          # and its weak pull-up
 MIM_LEFT = MIM_MARGIN + 0.6 + MIM_PAD   # capm edge to the outer edge of a pad, as mim() draws them
 MIM_RIGHT = MIM_MARGIN + 1.3 + MIM_PAD
 
@@ -88,7 +89,7 @@ def nmos_switch_row():
     clamps = (1.0, SWITCH_L, ["threshold", "vss", "nbias"], ["pdh", "pdh"])
     switch = single(2.0, SWITCH_L, "pdl", "ibias", "threshold")
     reset = single(1.0, SWITCH_L, "pdh", "timer", "vss")
-    window = single(1.0, WINDOW_L, "timer", "window", "vss")
+    window = single(WINDOW_N_W, WINDOW_N_L, "timer", "window", "vss")
     return [inverters, switch, clamps, reset, window, boost_switches()]
 
 
@@ -96,7 +97,7 @@ def pmos_switch_row():
     inverters = (2.0, SWITCH_L, ["pdl", "vdd", "pdh"], ["pd", "pdl"])
     clamps = (1.0, SWITCH_L, ["pbias", "vdd", "pcas"], ["pdl", "pdl"])
     cascode = single(CASCODE_W, CASCODE_L, "pcas", "pcas", "vdd")
-    window = single(1.0, WINDOW_L, "timer", "window", "vdd")
+    window = single(WINDOW_P_W, WINDOW_P_L, "timer", "window", "vdd")
     return [inverters, clamps, cascode, window]
 
 

@@ -36,3 +36,6 @@ One note for each failure met while building the converter, with its cause and f
 | [bias-finger-bin](bias-finger-bin.md) | bias |
 | [ladder-drawn-wake](ladder-drawn-wake.md) | ladder |
 | [string-gate-coupling](string-gate-coupling.md) | ladder |
+| [wake-window-length](wake-window-length.md) | bias |
+| [wake-shunt-cap](wake-shunt-cap.md) | ladder |
+| [wake-presets](wake-presets.md) | ladder, bias |
