@@ -470,7 +470,7 @@ The budget splits in two. About 5 us go to the bias lines in series, pbias, then
      - ``make sweep`` runs its own configuration (the limits and the sweep bench without the crossing rows), so only the corner's point is simulated, and lists the crossing rows as not run; a test keeps that configuration in step with legexpo.toml. It took 4.1 minutes at tt on a6e0720; the crossings stay in CI and in ``make crossings``, which now runs the wake-up and start-up benches too.
      - tests of the sweep configuration and summary; README.
 
-Unless a line says otherwise, the figures above come from ``signoff sim`` of the wake, startup, wake_sleep, power, pd, noref and wake_low benches on the tree of commit COMMIT (every block extracted), and the "before" figures from the datasheet of 63e2e8b and the runs of the issue on 359b361.
+Unless a line says otherwise, the figures above come from ``signoff sim`` of the wake, startup, wake_sleep, power, pd, noref and wake_low benches on the circuits and layouts of commit 2b0f01e (every block extracted, run on its tree before the comments were final), and the "before" figures from the datasheet of 63e2e8b and the runs of the issue on 359b361.
 
 Results of the review runs
 --------------------------
