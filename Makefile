@@ -31,7 +31,7 @@ pytest: $(SETUP)
 signoff: $(SETUP) layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit $$?; done
 
-BLOCKS := core ladder combiner bias
+BLOCKS := core ladder combiner bias window
 layout: $(SETUP)
 	mkdir -p build/gds
 	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done

@@ -5,7 +5,7 @@ bias block alone in power-down
 Vdd vdd 0 {vdd}
 xref vdd ibias reference
 Vpd pd 0 {vdd}
-xdut vdd 0 ibias pd nbias pbias pcas pdh pdl bias
+xdut vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
 
 .options method=gear
 

@@ -134,7 +134,7 @@ def ladder_parameters(converter):
 def core_lines(vc, vr1, vr2):
     return f"""xref vdd ibias reference
 Vpd pd 0 0
-xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
+xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
 Bvc vc 0 V = {vc}
 Bvr1 vr1 0 V = {vr1}
 Bvr2 vr2 0 V = {vr2}
@@ -275,7 +275,7 @@ def combiner_noise_deck(pre, gates):
 Vdd vdd 0 {{vdd}}
 xref vdd ibias reference
 Vpd pd 0 0
-xbias vdd 0 ibias pd nbias pbias pcas pdh pdl bias
+xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
 Vgate1 io1g1 0 dc {gates[0][0]:.6f} ac 1
 Vgate2 fb2 0 dc {gates[0][1]:.6f}
 {COPY_UNITS}

@@ -28,13 +28,15 @@ XMl iout iout vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd
 * Estimates of the wires between the blocks and to the pins, until the top level is drawn. They
 * sit outside every drawn cell, because LVS refuses ideal elements in the schematic it matches,
 * and reach the macro's inner nets by their hierarchical names (xdut.nbias).
-.subckt legexpo_wires vss nbias pbias pcas pdh pdl vc vr1 vr2 t1a t1b t2a t2b io1g1 fb2 pin nin vctrl iout
+.subckt legexpo_wires vss nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 fb2 pin nin vctrl iout
 * bias lines run the length of the macro
 Cw_nbias nbias vss 30f
 Cw_pbias pbias vss 30f
 Cw_pcas pcas vss 20f
 Cw_pdh pdh vss 20f
 Cw_pdl pdl vss 20f
+* the reference diode's node, bias to the wake-up window beside it
+Cw_threshold threshold vss 10f
 * shifted levels and tails, ladder to core
 Cw_vc vc vss 15f
 Cw_vr1 vr1 vss 10f
@@ -59,7 +61,7 @@ Rdrive drive vctrl 10k
 Rpd pdrive pd 1k
 xref vdd ibias reference
 xdut vdd 0 vctrl ibias pd iout legexpo
-xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
+xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.threshold xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
 + xdut.io1g1 xdut.fb2 xdut.pin xdut.nin vctrl iout legexpo_wires
 .ends
 
@@ -69,6 +71,6 @@ Rdrive drive vctrl 10k
 Rpd pdrive pd 1k
 xref vdd ibias supply_reference
 xdut vdd 0 vctrl ibias pd iout legexpo
-xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
+xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.threshold xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
 + xdut.io1g1 xdut.fb2 xdut.pin xdut.nin vctrl iout legexpo_wires
 .ends

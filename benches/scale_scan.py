@@ -31,8 +31,10 @@ BANDGAP = {"bandgap_0p25": (0.25, 200e-9), "bandgap_0p30": (0.30, 200e-9), "band
            "bandgap_0p30_50n": (0.30, 50e-9)}
 
 # The bias before the scale reference, a stand-in whose current the scan sets through the
-# reference input: nbias straight from the input, pbias from one nbias copy.
-FIXED_BIAS = """.subckt bias_fixed vdd vss ibias pd nbias pbias pcas pdh pdl
+# reference input: nbias straight from the input, pbias from one nbias copy. It has no reference
+# diode, so its threshold port, which the wake-up window's units hang on, is held at vss.
+FIXED_BIAS = """.subckt bias_fixed vdd vss ibias pd nbias pbias pcas pdh pdl threshold
+Vthreshold threshold vss 0
 XMinvn1 pdl pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 XMinvp1 pdl pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
 XMinvn2 pdh pdl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5

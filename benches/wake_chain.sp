@@ -14,7 +14,7 @@ xload sense 0 load
 .options method=gear
 
 .control
-save v(vdd) i(Vsense) v(xbench.xdut.xbias.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias) v(xbench.xdut.pcas)
+save v(vdd) i(Vsense) v(xbench.xdut.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias) v(xbench.xdut.pcas)
 + v(xbench.xdut.xladder.shunt_gate) v(xbench.xdut.xladder.tap2) v(xbench.xdut.servo) v(xbench.xdut.vc)
 + v(xbench.xdut.vr1) v(xbench.xdut.vr2) v(xbench.xdut.fb1) v(xbench.xdut.fb2) v(xbench.xdut.io1g1)
 + v(xbench.xdut.xcombiner.out_gate)
@@ -24,13 +24,13 @@ alter Vpd dc = 0
 op
 let supply_level = v(vdd)
 set supply = $&supply_level
-wrdata operating.txt i(Vsense) v(xbench.xdut.xbias.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias)
+wrdata operating.txt i(Vsense) v(xbench.xdut.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias)
 + v(xbench.xdut.pcas) v(xbench.xdut.xladder.shunt_gate) v(xbench.xdut.xladder.tap2) v(xbench.xdut.servo)
 + v(xbench.xdut.vc) v(xbench.xdut.vr1) v(xbench.xdut.vr2) v(xbench.xdut.fb1) v(xbench.xdut.fb2)
 + v(xbench.xdut.io1g1) v(xbench.xdut.xcombiner.out_gate)
 alter Vpd dc = $supply
 tran 20n 40u
-wrdata chain.txt i(Vsense) v(xbench.xdut.xbias.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias)
+wrdata chain.txt i(Vsense) v(xbench.xdut.threshold) v(xbench.xdut.pbias) v(xbench.xdut.nbias)
 + v(xbench.xdut.pcas) v(xbench.xdut.xladder.shunt_gate) v(xbench.xdut.xladder.tap2) v(xbench.xdut.servo)
 + v(xbench.xdut.vc) v(xbench.xdut.vr1) v(xbench.xdut.vr2) v(xbench.xdut.fb1) v(xbench.xdut.fb2)
 + v(xbench.xdut.io1g1) v(xbench.xdut.xcombiner.out_gate)

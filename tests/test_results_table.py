@@ -45,6 +45,15 @@ def test_layout_figures_of_each_block(tmp_path):
     assert results_table.layout_figures(tmp_path, "ladder") == (36480.3, 3394.0)
 
 
+def test_layout_figures_of_a_block_in_another_configuration(tmp_path):
+    write_report(tmp_path, "bias", {"bias.area_um2": 6493.8, "bias.wiring_fF": 548.6,
+                                    "window.area_um2": 3587.9, "window.wiring_fF": 315.2})
+    assert results_table.layout_figures(tmp_path, "window", "bias") == (3587.9, 315.2)
+    assert results_table.layout_figures(tmp_path, "bias") == (6493.8, 548.6)
+    with pytest.raises(ValueError):
+        results_table.layout_figures(tmp_path, "window")
+
+
 def test_missing_or_garbled_layout_figures_fail(tmp_path):
     with pytest.raises(ValueError):
         results_table.layout_figures(tmp_path, "bias")

@@ -2,7 +2,7 @@
 
 legexpo is a dB-linear current source for the gain stage of an AGC loop. A control voltage of 0.3 to 0.9 V sets an output current of 0.5 to 5 uA, 20 dB, sourced into the gate of an NMOS mirror. The curve is the quadratic Iout = Imin (1 + u^2), made by two Kimura squarers with local current feedback and a combiner, Iout = 2 Io1 - Io2, with the control mapped so that it approximates an exponential over the range. A res_high_po ladder shifts the control and the two taps Vr1 and Vr2 through matched followers, and its replica of the pair unit makes every tap follow the squarers' voltage scale. A scale reference in the bias block makes every bias current follow the pair unit's K, so that the voltage scale, and with it the span over the fixed control range, holds over process, supply and temperature.
 
-We give three kinds of figure, and each table says which it holds. Extracted means the Magic extraction (capacitance only) of every block, the core, ladder, combiner and bias, joined by the top level's schematic with its estimated wires between the blocks. Schematic means a block bench on the schematic alone. Model means the Python model of model/legexpo.py, fitted at the same corner. Unless a line says otherwise, every figure and plot comes from one `make signoff` on the commit named above each generated table.
+We give three kinds of figure, and each table says which it holds. Extracted means the Magic extraction (capacitance only) of every block, the core, ladder, combiner, bias and window, joined by the top level's schematic with its estimated wires between the blocks. Schematic means a block bench on the schematic alone. Model means the Python model of model/legexpo.py, fitted at the same corner. Unless a line says otherwise, every figure and plot comes from one `make signoff` on the commit named above each generated table.
 
 ## Ports
 
@@ -107,7 +107,7 @@ The curve has its least slope at the low end, where the parabola bottoms out, an
 
 The output settles within 0.5 dB of its final value in the times of the wake row, with both squarers' Io1 settled too. In power-down the collector gates io1g1 and io1g2 leak down towards vss, and when pcas falls the collectors charge them with tens of uA. That surge also charges the feedback diodes, so it is kept, and the combiner holds its folded output device shut through it: a detector on io1g1 keeps the device's gate at vdd while the collectors run far above their working density, and the gate is then ramped down on a 1 pF capacitor. The largest output over the whole wake-up stays within the wake_peak row, over the larger of the final value and 5 uA. At 0.3 V the output passes a few uA for a few microseconds while the servo's overshoot of vc decays, which the row allows.
 
-The bias wakes up in a window: for 2.5 to 3.3 us after pd falls six more scale pair units join the reference's pbias branch through switches, so the whole bias, and every block behind it, runs at three times its current while the bias lines and the gates they drive charge. The current still comes from the reference's own diode after its series switch, so nothing conducts with ibias open. A 0.6 pF timer fed by 1/16 of a pbias unit closes the window through an inverter that trips near the nfet threshold, so the window is about as long at 1.62 V as at 1.98 V. The timer is emptied in power-down, so every sleep, 0.5 us or a long one, starts the same window, and pd rising inside the window powers everything down. The window's length is bound by the reference's start-up row: at three times the current pbias sits lower and must return when the window closes (failure note wake-window-length).
+The bias wakes up in a window, a small block beside it: for 2.5 to 3.3 us after pd falls six more scale pair units join the reference's pbias branch through switches, so the whole bias, and every block behind it, runs at three times its current while the bias lines and the gates they drive charge. The current still comes from the reference's own diode after its series switch, so nothing conducts with ibias open. A 0.6 pF timer fed by 1/16 of a pbias unit closes the window through an inverter that trips near the nfet threshold, so the window is about as long at 1.62 V as at 1.98 V. The timer is emptied in power-down, so every sleep, 0.5 us or a long one, starts the same window, and pd rising inside the window powers everything down. The window's length is bound by the reference's start-up row: at three times the current pbias sits lower and must return when the window closes (failure note wake-window-length).
 
 The table below gives every wake-up that a row runs: the three corners, the crossings at 70 C, 30 mismatch samples at ff_hot and at ss_cold (the short wake bench at 0.3 V control), and wake-ups after pd has been high for 0.5 us and 3 us from an awake start, as in a duty-cycled burst. Beside the peak row's figure it gives the output's largest excursion at 0.3 V over its own final value: five to nine times its final value (14 to 19 dB) for about 3 us at every wake-up, which the peak row allows because it counts from 5 uA, and which a gain stage biased from iout sees as too much gain at the start of a burst. The AGC loop should hold its gain decisions until wake-up is over.
 
@@ -281,6 +281,10 @@ The ladder's 54 res_high_po units form one row with a dummy at each end, in a fo
 
 The combiner's cascodes sit in two rows of shared diffusion, its output pfet in its own n-well tied to the sum node, and its two MIM capacitors over the rows. The bias block's scale pairs and threshold branches alternate in one row about its centre, and its mirror devices are drawn whole, each of the unit it copies.
 
+![Wake-up window layout, generated from build/gds/window.gds by scripts/plot_layout.py](window_layout.png)
+
+The wake-up window's six boost units are scale pair units in two lvt rows of three, their switches one strip of six gates, and its 0.6 pF timer sits over the NMOS rows. It is drawn and checked (DRC, LVS) in the bias block's configuration.
+
 ## Blocks
 
 | Block | Contents |
@@ -289,7 +293,8 @@ The combiner's cascodes sit in two rows of shared diffusion, its output pfet in 
 | core | the two squarers, and eight more collector units (2 Io1 on pin) and twenty more feedback-diode units of squarer 2 (Io2 on nin) for the combiner, in the arrays of the devices they copy; fbo and fb of each squarer are separate ports tied at the top level |
 | combiner | cascodes that hold the core's 2 Io1 and Io2 copies at the voltages of the devices they copy, meeting at an inner node that reaches iout through a common-gate pfet, whose gate is released after the wake-up surge; 0.5 pF on the inner node keeps the supply's coupling through the cascodes off iout |
 | ladder | res_high_po string whose current comes from the overdrive of a replica of the pair unit, through a shunt whose compensation capacitor runs to vdd and with 1 pF holding the string's top, so the string does not follow the supply; four matched pfet_01v8_lvt followers, the input-level servo that holds the lowest tail near 0.2 V, the low-end clamp, and a switch that keeps the string off without a reference; a start kick on the shunt's gate while the string is down; the regulator's loop is broken at the port pair replica and replica_copy, tied at the top level |
-| bias | scale reference (a regular-Vt diode of 2.8/2 units at the reference current behind a series switch, driving three squarer pair units that make the pbias branch), nbias from a pbias copy, pcas, power-down buffer and clamps, and the wake-up window: six more pair units switched into the pbias branch until a 0.6 pF timer, emptied in power-down, trips its inverter |
+| bias | scale reference (a regular-Vt diode of 2.8/2 units at the reference current behind a series switch, driving three squarer pair units that make the pbias branch), nbias from a pbias copy, pcas, power-down buffer and clamps |
+| window | the wake-up window beside the bias: six more squarer pair units on the reference's threshold switched into the pbias branch until a 0.6 pF timer fed from pbias, emptied in power-down, trips its inverter |
 
 ## Not run
 

@@ -39,3 +39,4 @@ One note for each failure met while building the converter, with its cause and f
 | [wake-window-length](wake-window-length.md) | bias |
 | [wake-shunt-cap](wake-shunt-cap.md) | ladder |
 | [wake-presets](wake-presets.md) | ladder, bias |
+| [window-redraw](window-redraw.md) | window, bias |

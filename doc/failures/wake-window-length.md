@@ -19,6 +19,6 @@ Each line is one `signoff sim` of the wake and startup benches on an uncommitted
 
 Cause, second: after a short sleep the collector gates keep their working level, so the output is released at once, while the bias still runs at three times its current. After pd high for 0.5 us the output at 0.9 V passed 5 uA by 5.41 dB at tt and 4.22 dB at ss_cold with the 1.5 pF window (wake_sleep bench, same tree), against 0.09 dB at tt before the window (a7483d1). With 1.0 pF it was 2.12, 0.32 and 3.22 dB at tt, ss_cold and ff_hot.
 
-Fix: a short window and an inverter that trips near the nfet threshold (pull-down 4/0.5, pull-up 1/4), so the window is about as long at 1.98 V as at 1.62 V (it closes 2.80 and 2.87 us after pd falls at tt and 70 C, 3.17 and 3.27 us at ss and 70 C, 2.50 and 2.55 us at ff and 70 C, at 1.62 and 1.98 V; a probe of the window on the bias schematic, uncommitted tree), with 0.6 pF fed by 1/16 of a pbias unit. Start-up keeps 0.21 us of margin at ss, 1.98 V, 70 C and wake-up 0.46 us at ss, 1.62 V, 70 C: the window gains about 1.4 us there, not the 5 us that a 16 us target needed.
+Fix: a short window and an inverter that trips near the nfet threshold (pull-down 4/0.5, pull-up 1/4), so the window is about as long at 1.98 V as at 1.62 V (it closes 2.80 and 2.87 us after pd falls at tt and 70 C, 3.17 and 3.27 us at ss and 70 C, 2.50 and 2.55 us at ff and 70 C, at 1.62 and 1.98 V; a probe of the window on the bias schematic, uncommitted tree), with 0.6 pF fed by 1/16 of a pbias unit. Start-up keeps 0.21 us of margin at ss, 1.98 V, 70 C and wake-up 0.46 us at ss, 1.62 V, 70 C: the window gains about 1.4 us there, not the 5 us that a 16 us target needed. Drawn as a block of its own beside the bias (failure note window-redraw), with 10 fF of estimated wire on threshold, it gives 4.77 and 19.59 us there.
 
 A window that keeps pbias, nbias and pcas at their working levels, with switched diode units beside each diode in the same ratio as the extra current, was tried too (bias schematic, uncommitted tree): pbias settled only at 8.3 to 19.2 us and wake-up took 19.7 to 24.0 us at ss, 70 C, since the switched units' own drops leave each line off its level until the window closes.
