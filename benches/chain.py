@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Entry and settling of each node of the wake-up chain, from the pd edge."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from post import report
 from settle import stays_inside
 from wrdata import read_columns
 
@@ -55,17 +54,16 @@ def chain(folder):
     return table
 
 
+def figures(folder):
+    found = {}
+    for node, (entry, settled) in chain(folder).items():
+        found[f"{node}_enters_us"] = entry * 1e6
+        found[f"{node}_us"] = settled * 1e6
+    return found
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = chain(folder)
-    except ValueError as error:
-        print(f"chain: {error}", file=sys.stderr)
-        return 1
-    for node, (entry, settled) in table.items():
-        print(f"{node}_enters_us = {entry * 1e6:.3f}")
-        print(f"{node}_us = {settled * 1e6:.3f}")
-    return 0
+    return report("chain", figures, ".3f")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import sys
 
-from rows import LVTN, RING_CLEARANCE, SD_LEN, STRIP_GAP, TAP_W, Block, single
+from rows import LVTN, RING_CLEARANCE, SD_LEN, STRIP_GAP, TAP_W, Block, series, single
 
 # UNITS
 THRESHOLD_W, THRESHOLD_L = 2.8, 2.0     # each half of a threshold branch
@@ -13,10 +13,6 @@ CASCODE_W, CASCODE_L = 1.0, 12.0
 PORTS = ["vdd", "vss", "ibias", "pd", "nbias", "pbias", "pcas", "pdh", "pdl", "threshold"]
 LEFT_SPINES = ["vss", "vdd", "ibias", "pd", "pdl", "pdh"]
 RIGHT_SPINES = ["threshold", "pbias", "nbias", "pcas"]
-
-
-def series(width, length, gate, drain, source):
-    return (width, length, [drain, None, source], [gate, gate])
 
 
 def strip_length(strip):

@@ -1,6 +1,6 @@
 import sys
 
-from rows import (MIM_MARGIN, MIM_PAD, NSDM, NWELL, RING_CLEARANCE, ROW_GAP, TAP_W, Block, mim,
+from rows import (MIM_LEFT, MIM_RIGHT, NSDM, NWELL, RING_CLEARANCE, ROW_GAP, TAP_W, Block, mim,
                   reach_spine, single, strap)
 
 # UNITS
@@ -16,8 +16,6 @@ OUTPUT_CLEARANCE = 0.6                       # diffusion to its own ring
 SUM_CAP = 15.81
 RAMP_CAP = 22.36
 CAP_GAP = 3.0
-MIM_LEFT = MIM_MARGIN + 0.6 + MIM_PAD         # capm edge to the outer edge of a pad, as mim() draws them
-MIM_RIGHT = MIM_MARGIN + 1.3 + MIM_PAD
 WELL_GAP = 1.5                               # between the output well and the vdd well
 
 PORTS = ["vdd", "vss", "io1g1", "fb2", "pin", "nin", "iout", "nbias", "pcas", "pdh", "pdl"]

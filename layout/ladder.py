@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from rows import (CUT, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, RING_CLEARANCE,
-                  ROW_GAP, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim, segment,
-                  single)
+from rows import (CUT, LI, LICON, MCON, MET1, MET2, MIM_LEFT, MIM_RIGHT, NPC, NSDM, NWELL, POLY, PSDM,
+                  RING_CLEARANCE, ROW_GAP, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim, segment,
+                  series, single)
 
 DNWELL, POLYRES, RPM = (64, 18), (66, 13), (86, 20)
 
@@ -32,7 +32,6 @@ CHAIN = {  # slots of each segment's units in the string's order
 # CAPACITORS
 SHUNT_CAP = 38.73                      # 3 pF, also the servo's
 TAP2_CAP = 22.36                       # 1 pF
-MIM_LEFT, MIM_RIGHT = 2.3, 3.0         # pads beyond the capm, as rows.mim draws them
 CAP_GAP = 2.0
 
 # MOS UNITS
@@ -62,10 +61,6 @@ LEFT_SPINES = ["shunt_gate", "vdd", "vss", "servo_zero", "string_foot", "replica
 RIGHT_SPINES = ["vctrl", "vc", "vr1", "vr2", "ctrl_foot", "limit_gate", "clamp_source",
                 "clamp_gate", "extra_mid", "sense_source", "reference_out", "sout", "sin",
                 "t1a", "t1b", "t2a", "t2b", "pdh", "pdl"]
-
-
-def series(width, length, gate, drain, source):
-    return (width, length, [drain, None, source], [gate, gate])
 
 
 def dummy(width, length, net):

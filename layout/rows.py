@@ -37,6 +37,11 @@ def single(width, length, gate, drain, source):
     return (width, length, [drain, source], [gate])
 
 
+def series(width, length, gate, drain, source):
+    """A strip of two gates in series, their shared node uncontacted."""
+    return (width, length, [drain, None, source], [gate, gate])
+
+
 class Block:
     def __init__(self, name):
         self.library = gdstk.Library(unit=1e-6, precision=5e-9)
@@ -258,6 +263,8 @@ def via_array(block, layer, x0, y0, x1, y1, size=0.2, pitch=0.4):
 
 MIM_PAD = 1.2                # width of each plate's pad column
 MIM_MARGIN = 0.5             # met3 beyond capm, capm beyond its via3 field
+MIM_LEFT = MIM_MARGIN + 0.6 + MIM_PAD    # capm edge to the outer edge of the bottom plate's pad
+MIM_RIGHT = MIM_MARGIN + 1.3 + MIM_PAD   # and of the top plate's pad
 
 
 def mim(block, x0, y0, width, length):

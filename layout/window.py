@@ -1,6 +1,6 @@
 import sys
 
-from rows import MIM_MARGIN, MIM_PAD, RING_CLEARANCE, TAP_W, Block, mim, reach_spine, single, strap
+from rows import MIM_LEFT, MIM_RIGHT, RING_CLEARANCE, TAP_W, Block, mim, reach_spine, series, single, strap
 
 # UNITS
 SCALE_W, SCALE_L = 2.0, 13.0            # each half of a boost unit, the scale pair unit, lvt
@@ -11,16 +11,10 @@ TIMER_W, TIMER_L = 0.5, 8.0
 RESET_W, RESET_L = 1.0, 0.5
 WINDOW_N_W, WINDOW_N_L = 4.0, 0.5       # the timer inverter's strong pull-down
 WINDOW_P_W, WINDOW_P_L = 1.0, 4.0       # and its weak pull-up
-MIM_LEFT = MIM_MARGIN + 0.6 + MIM_PAD   # capm edge to the outer edge of a pad, as mim() draws them
-MIM_RIGHT = MIM_MARGIN + 1.3 + MIM_PAD
 
 PORTS = ["vdd", "vss", "threshold", "pbias", "pdh"]
 LEFT_SPINES = ["vss", "vdd", "pdh"]
 RIGHT_SPINES = ["threshold", "pbias", "boost_top", "window", "timer"]
-
-
-def series(width, length, gate, drain, source):
-    return (width, length, [drain, None, source], [gate, gate])
 
 
 # BOOST ROWS
