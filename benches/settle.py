@@ -110,20 +110,31 @@ def peaks(folder, run="wake", levels=LEVELS, top=TOP_A):
     return found
 
 
-def sleeps(folder):
+def sleeps(folder, lengths=SLEEPS, levels=LEVELS):
     """Settle times and peaks after each sleep, each from its own falling edge of pd."""
     found = {}
-    for sleep, length in SLEEPS.items():
+    for sleep, length in lengths.items():
         edge = SLEEP_START_S + length
-        for level in LEVELS:
+        for level in levels:
             time, (pd, supply) = read_columns(folder / f"pd_sleep_{sleep}_{level}.txt", 2)
             rise, fall = pd_window(time, pd, supply)
             if abs(rise - SLEEP_START_S) > PD_EDGE_S or abs(fall - edge) > PD_EDGE_S:
                 raise ValueError(f"pd of the {sleep} us sleep at vctrl = {level} V is high from {rise * 1e6:.3f} to "
                                  f"{fall * 1e6:.3f} us, not from {SLEEP_START_S * 1e6:.3f} to {edge * 1e6:.3f} us")
-        times = wake(folder, f"sleep_{sleep}", LEVELS, edge, edge + SLEEP_RUN_S, awake_until=SLEEP_START_S)
-        found[sleep] = (times, peaks(folder, f"sleep_{sleep}"))
+        times = wake(folder, f"sleep_{sleep}", levels, edge, edge + SLEEP_RUN_S, awake_until=SLEEP_START_S)
+        found[sleep] = (times, peaks(folder, f"sleep_{sleep}", levels))
     return found
+
+
+def sleep_name(text):
+    """A sleep length in us as the bench names its files: a plain positive number."""
+    try:
+        length = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of us") from None
+    if not (np.isfinite(length) and length > 0) or text != text.strip() or "e" in text.lower():
+        raise argparse.ArgumentTypeError(f"{text!r} is not a plain positive number of us")
+    return text
 
 
 def lines(times, peak, prefix=""):
@@ -136,20 +147,25 @@ def lines(times, peak, prefix=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sleep", action="store_true", help="the sleep bench, whose runs start awake")
-    parser.add_argument("--levels", nargs="+", choices=LEVELS, help="control levels of a wake bench (default: both)")
+    parser.add_argument("--sleep", action="store_true", help="a sleep bench, whose runs start awake")
+    parser.add_argument("--sleep-us", nargs="+", type=sleep_name,
+                        help=f"sleeps of a sleep bench, in us (default: {' and '.join(SLEEPS)})")
+    parser.add_argument("--levels", nargs="+", choices=LEVELS, help="control levels (default: both)")
     parser.add_argument("--end-us", type=float, help=f"end of a wake bench's runs (default: {END_S * 1e6:g})")
     args = parser.parse_args(argv)
-    if args.sleep and (args.levels or args.end_us is not None):
-        parser.error("--levels and --end-us set a wake bench, not the sleep bench")
+    if args.sleep and args.end_us is not None:
+        parser.error("--end-us sets a wake bench, not a sleep bench")
+    if args.sleep_us and not args.sleep:
+        parser.error("--sleep-us sets a sleep bench")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    levels = tuple(args.levels or LEVELS)
     try:
         if args.sleep:
+            lengths = {name: float(name) * 1e-6 for name in args.sleep_us} if args.sleep_us else SLEEPS
             found = []
-            for sleep, (times, peak) in sleeps(folder).items():
+            for sleep, (times, peak) in sleeps(folder, lengths, levels).items():
                 found += lines(times, peak, f"sleep_{sleep.replace('.', 'p')}_")
         else:
-            levels = tuple(args.levels or LEVELS)
             end = END_S if args.end_us is None else args.end_us * 1e-6
             found = lines(wake(folder, levels=levels, end=end), peaks(folder, levels=levels))
             if "0.3" in levels:

@@ -20,7 +20,7 @@ def diode_voltage(current):
 
 
 def edge_of(sleep):
-    return settle.SLEEP_START_S + settle.SLEEPS[sleep]
+    return settle.SLEEP_START_S + float(sleep) * 1e-6
 
 
 def timeline(sleep):
@@ -42,20 +42,22 @@ def slept(time, target, edge, tau, asleep=1e-3):
     return value
 
 
-def make_run(folder, taus=None, heights=None):
+def make_run(folder, taus=None, heights=None, sleeps=tuple(settle.SLEEPS), levels=tuple(TARGETS)):
     """Every signal settles with 1 us from its sleep's edge, unless taus[(sleep, level, signal)] says
     otherwise; heights[(sleep, level)] adds a bump of Iout to that size at 10 us after the edge."""
     taus = taus or {}
     heights = heights or {}
     current = np.linspace(0.02e-6, 4e-6, 200)
     write(folder / "replica.txt", current, diode_voltage(current))
-    for level, target in TARGETS.items():
+    for level in levels:
         fb = np.array([diode_voltage(FB_TARGET_A)])
-        write(folder / f"operating_{level}.txt", np.zeros(1), np.array([target]), fb, fb)
-    for sleep, length in settle.SLEEPS.items():
+        write(folder / f"operating_{level}.txt", np.zeros(1), np.array([TARGETS[level]]), fb, fb)
+    for sleep in sleeps:
         time = timeline(sleep)
         edge = edge_of(sleep)
-        for level, target in TARGETS.items():
+        length = edge - settle.SLEEP_START_S
+        for level in levels:
+            target = TARGETS[level]
             tau = {signal: taus.get((sleep, level, signal), 1e-6) for signal in settle.SIGNALS}
             iout = slept(time, target, edge, tau["iout"])
             if (sleep, level) in heights:
@@ -66,15 +68,15 @@ def make_run(folder, taus=None, heights=None):
                   np.full_like(time, SUPPLY_V))
 
 
-def printed(folder, monkeypatch, capsys):
+def printed(folder, monkeypatch, capsys, options=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert settle.main(["--sleep"]) == 0
+    assert settle.main(["--sleep", *options]) == 0
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-def failing_main(folder, monkeypatch, capsys):
+def failing_main(folder, monkeypatch, capsys, options=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert settle.main(["--sleep"]) == 1
+    assert settle.main(["--sleep", *options]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("settle: ")
@@ -99,6 +101,44 @@ def test_printed_names(tmp_path, monkeypatch, capsys):
         names += [f"sleep_{sleep}_{signal}_{level}_us" for level in ("0p3", "0p9") for signal in settle.SIGNALS]
         names += [f"sleep_{sleep}_{name}" for name in ("settle_us", "peak_over_db_0p3", "peak_over_db_0p9", "peak_over_db")]
     assert list(printed(tmp_path, monkeypatch, capsys)) == names
+
+
+LONG = ("--sleep-us", "100", "--levels", "0.3")
+
+
+def test_long_sleep_at_one_level_known_answer(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, taus={("100", "0.3", "io1_sq2"): 2e-6}, sleeps=("100",), levels=("0.3",))
+    found = printed(tmp_path, monkeypatch, capsys, LONG)
+    assert found["sleep_100_io1_sq2_0p3_us"] == pytest.approx(2 * BAND_FACTOR, rel=0.01)
+    assert found["sleep_100_iout_0p3_us"] == pytest.approx(BAND_FACTOR, rel=0.01)
+    assert found["sleep_100_settle_us"] == found["sleep_100_io1_sq2_0p3_us"]
+    assert [name for name in found if "0p9" in name] == []
+
+    make_run(tmp_path, heights={("100", "0.3"): 10e-6}, sleeps=("100",), levels=("0.3",))
+    found = printed(tmp_path, monkeypatch, capsys, LONG)
+    assert found["sleep_100_peak_over_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_long_sleep_is_timed_from_its_own_edge(tmp_path, monkeypatch, capsys):
+    # the same run named as a 3 us sleep is refused: its pd falls 97 us later than that
+    make_run(tmp_path, sleeps=("100",), levels=("0.3",))
+    for name in ("sleep_100_0.3.txt", "pd_sleep_100_0.3.txt"):
+        (tmp_path / name).rename(tmp_path / name.replace("100", "3"))
+    assert "pd of the 3 us sleep at vctrl = 0.3 V" in failing_main(tmp_path, monkeypatch, capsys,
+                                                                 ("--sleep-us", "3", "--levels", "0.3"))
+
+
+def test_long_sleep_without_its_runs_fails(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path)
+    failing_main(tmp_path, monkeypatch, capsys, LONG)
+
+
+@pytest.mark.parametrize("text", ["0", "-5", "ten", "1e4", "nan", "inf"])
+def test_sleep_length_that_is_not_a_plain_positive_number_is_refused(capsys, text):
+    with pytest.raises(SystemExit) as stop:
+        settle.main(["--sleep", "--sleep-us", text])
+    assert stop.value.code != 0
+    assert "--sleep-us" in capsys.readouterr().err
 
 
 # WORST OF SIGNALS, LEVELS AND SLEEPS
@@ -189,8 +229,10 @@ def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, name, tex
     failing_main(tmp_path, monkeypatch, capsys)
 
 
-def test_wake_options_are_refused_with_the_sleep_bench(capsys):
+@pytest.mark.parametrize("options, named", [(["--sleep", "--end-us", "30"], "--end-us"),
+                                            (["--sleep-us", "100"], "--sleep-us")])
+def test_options_of_the_other_bench_are_refused(capsys, options, named):
     with pytest.raises(SystemExit) as stop:
-        settle.main(["--sleep", "--levels", "0.3"])
+        settle.main(options)
     assert stop.value.code != 0
-    assert "--levels" in capsys.readouterr().err
+    assert named in capsys.readouterr().err
