@@ -21,7 +21,7 @@ Vpin pin_core pin 0
 Vnin nin nin_core 0
 xcombiner vdd 0 io1g1 fb2 pin nin iout_block nbias pcas pdh pdl combiner
 Vout iout_block iout 0
-xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 fb2 pin nin vctrl iout legexpo_wires
+xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout legexpo_wires
 xload iout 0 load
 
 .control

@@ -66,8 +66,9 @@ XMrelease_sw2 out_gate nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=
 XCramp out_gate vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 $ 1 pF, about 0.4 V/us; on the gate's own capacitance it fell in 0.5 us and the sum node's charge reached iout as a 10 uA step
 
 * POWER-DOWN CLAMPS
-* The copy gates on io1g1 are not clamped. The output gate opens the output in power-down,
-* and a clamp to vdd left about 20 pF of collector gates to be pulled back down at wake-up.
+* The copy gates on io1g1 are held at vss in power-down by the preset beside the bias, and the
+* output gate opens the output meanwhile. A clamp to vdd here left about 20 pF of collector
+* gates to be pulled back down at wake-up.
 XMoffc pcas pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy cascode to vdd
 XMofft ptrk pdl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias mirror to vdd
 XMoffn fb2 pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink gates to vss

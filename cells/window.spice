@@ -1,4 +1,4 @@
-.subckt window vdd vss threshold pbias pdh
+.subckt window vdd vss threshold pbias pdh io1g1 io1g2
 
 * WAKE-UP WINDOW
 * A block of its own beside the bias, last in the macro's netlist, so the fixed-seed mismatch
@@ -31,4 +31,12 @@ XMboost4_upper boost_top threshold boost_mid4 vss sky130_fd_pr__nfet_01v8_lvt W=
 XMboost4_lower boost_mid4 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
 XMboost5_upper boost_top threshold boost_mid5 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ boost unit 6 of 6, the scale pair unit: the window's current follows the reference
 XMboost5_lower boost_mid5 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lower half
+
+* COLLECTOR GATE PRESETS
+* Nothing else drives the squarers' collector gates in power-down. Left alone they stay near
+* their working level for milliseconds, and a wake-up from there misses the collectors' first
+* surge into the feedback gates and takes longer (failure note collector-gate-drift). Held at
+* vss, every sleep ends where a sleep of seconds does.
+XMpreset1 io1g1 pdh vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ io1g1 under 50 mV 0.3 us after pd rises at ss, 70 C, inside a 0.5 us sleep
+XMpreset2 io1g2 pdh vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as for squarer 1
 .ends

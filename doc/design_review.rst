@@ -455,8 +455,12 @@ The budget splits in two. About 5 us go to the bias lines in series, pbias, then
      - excursion_db_0p3 of the wake bench, datasheet.
    * - After a short sleep the collector gates keep their working level, and no bench woke the converter after one (row 45).
      - binding row, untested case
-     - The window's timer is emptied by a switch on pdh in power-down, so every sleep starts the same window; the slower start after a sleep is designed for, not removed. A first, 1.5 pF window passed 5 uA by 5.41 dB at tt after a 0.5 us sleep, because the output is released at once while the bias runs fast; with the short window the peak after a sleep is at most 2.13 dB. Wake-up after a 0.5 us sleep is 14.24, 16.32 and 13.43 us, after a 3 us sleep 14.95, 16.96 and 16.13 us, at tt, ss_cold and ff_hot. Small pdh switches on io1g1, io1g2 and fb1 in the core cut the peak after a 0.5 us sleep at tt from 1.80 to 1.13 dB (bias schematic with a 1 pF window, uncommitted tree) and were not added, since they need a power-down port on the core.
+     - The window's timer is emptied by a switch on pdh in power-down, so every sleep starts the same window; the slower start after a sleep is designed for, not removed. A first, 1.5 pF window passed 5 uA by 5.41 dB at tt after a 0.5 us sleep, because the output is released at once while the bias runs fast; with the short window the peak after a sleep is at most 2.13 dB. Wake-up after a 0.5 us sleep is 14.24, 16.32 and 13.43 us, after a 3 us sleep 14.95, 16.96 and 16.13 us, at tt, ss_cold and ff_hot.
      - wake_sleep_0p5 and wake_sleep_3 rows.
+   * - After 10 ms of power-down, wake-up took 20.11 us at ss, 1.62 V, 70 C (wake_long bench, c41b207).
+     - binding row, untested case
+     - pdh switches in the window block hold io1g1 and io1g2 at vss: 19.53 us (failure note collector-gate-drift).
+     - wake_sleep_10ms row.
    * - Drawn inside the bias block, the window's 25 devices redrew every mismatch sample, because the bias is the first block of the macro's netlist and each device takes the next numbers of the fixed seed's sequence: span_samples missed at ff_hot sample 8 with 19.92 dB, and deviation_samples missed on 4 of 90 samples in place of 8 (CI on a fresh clone of 593c8c9). The nominal span, 22.31, 22.38 and 22.00 dB, did not move, since the window is off in steady state.
      - met sampled row failing on a new draw
      - The window is a block of its own, placed last in the macro's netlist, with threshold as a port of the bias (10 fF of estimated wire beside the bias), so the other blocks keep the draw on which the sampled rows were judged and the comparison before and after holds the same parts (failure note window-redraw). The bias block is drawn as before, to the polygon.

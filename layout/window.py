@@ -11,9 +11,10 @@ TIMER_W, TIMER_L = 0.5, 8.0
 RESET_W, RESET_L = 1.0, 0.5
 WINDOW_N_W, WINDOW_N_L = 4.0, 0.5       # the timer inverter's strong pull-down
 WINDOW_P_W, WINDOW_P_L = 1.0, 4.0       # and its weak pull-up
+PRESET_W, PRESET_L = 2.0, 0.5           # collector gate presets
 
-PORTS = ["vdd", "vss", "threshold", "pbias", "pdh"]
-LEFT_SPINES = ["vss", "vdd", "pdh"]
+PORTS = ["vdd", "vss", "threshold", "pbias", "pdh", "io1g1", "io1g2"]
+LEFT_SPINES = ["vss", "vdd", "pdh", "io1g1", "io1g2"]
 RIGHT_SPINES = ["threshold", "pbias", "boost_top", "window", "timer"]
 
 
@@ -30,7 +31,8 @@ def nmos_switch_row():
     switches = (SWITCH_W, SWITCH_L, nets, ["window"] * BOOST_UNITS)
     reset = single(RESET_W, RESET_L, "pdh", "timer", "vss")
     window = single(WINDOW_N_W, WINDOW_N_L, "timer", "window", "vss")
-    return [reset, window, switches]
+    presets = [single(PRESET_W, PRESET_L, "pdh", net, "vss") for net in ("io1g1", "io1g2")]
+    return presets + [reset, window, switches]
 
 
 def pmos_row():

@@ -114,11 +114,11 @@ The curve has its least slope at the low end, where the parabola bottoms out, an
 
 ![Iout after pd falls at 2 us, control at 0.3 and 0.9 V, extracted blocks](wake.png)
 
-The output settles within 0.5 dB of its final value in the times of the wake row, with both squarers' Io1 settled too. In power-down the collector gates io1g1 and io1g2 leak down towards vss, and when pcas falls the collectors charge them with tens of uA. That surge also charges the feedback diodes, so it is kept, and the combiner holds its folded output device shut through it: a detector on io1g1 keeps the device's gate at vdd while the collectors run far above their working density, and the gate is then ramped down on a 1 pF capacitor. The largest output over the whole wake-up stays within the wake_peak row, over the larger of the final value and 5 uA. At 0.3 V the output passes a few uA for a few microseconds while the servo's overshoot of vc decays, which the row allows.
+The output settles within 0.5 dB of its final value in the times of the wake row, with both squarers' Io1 settled too. In power-down the collector gates io1g1 and io1g2 are held at vss by two switches in the window block, so for them every sleep, short or long, ends where a sleep of seconds does, and when pcas falls the collectors charge them with tens of uA. That surge also charges the feedback diodes, so it is kept, and the combiner holds its folded output device shut through it: a detector on io1g1 keeps the device's gate at vdd while the collectors run far above their working density, and the gate is then ramped down on a 1 pF capacitor. The largest output over the whole wake-up stays within the wake_peak row, over the larger of the final value and 5 uA. At 0.3 V the output passes a few uA for a few microseconds while the servo's overshoot of vc decays, which the row allows.
 
 The bias wakes up in a window, a small block beside it: for 2.5 to 3.3 us after pd falls six more scale pair units join the reference's pbias branch through switches, so the whole bias, and every block behind it, runs at three times its current while the bias lines and the gates they drive charge. The current still comes from the reference's own diode after its series switch, so nothing conducts with ibias open. A 0.6 pF timer fed by 1/16 of a pbias unit closes the window through an inverter that trips near the nfet threshold, so the window is about as long at 1.62 V as at 1.98 V. The timer is emptied in power-down, so every sleep, 0.5 us or a long one, starts the same window, and pd rising inside the window powers everything down. The window's length is bound by the reference's start-up row: at three times the current pbias sits lower and must return when the window closes (failure note wake-window-length).
 
-The table below gives every wake-up that a row runs: the three corners, the crossings at 70 C, 30 mismatch samples at ff_hot and at ss_cold (the short wake bench at 0.3 V control), and wake-ups after pd has been high for 0.5 us and 3 us from an awake start, as in a duty-cycled burst. Beside the peak row's figure it gives the output's largest excursion at 0.3 V over its own final value: five to nine times its final value (14 to 19 dB) for about 3 us at every wake-up, which the peak row allows because it counts from 5 uA, and which a gain stage biased from iout sees as too much gain at the start of a burst. The AGC loop should hold its gain decisions until wake-up is over.
+The table below gives every wake-up that a row runs: the three corners, the crossings at 70 C, 30 mismatch samples at ff_hot and at ss_cold (the short wake bench at 0.3 V control), and wake-ups after pd has been high for 0.5 us and 3 us from an awake start, as in a duty-cycled burst, and for 10 ms at ss, 1.62 V, 70 C. Beside the peak row's figure it gives the output's largest excursion at 0.3 V over its own final value: five to nine times its final value (14 to 19 dB) for about 3 us at every wake-up, which the peak row allows because it counts from 5 uA, and which a gain stage biased from iout sees as too much gain at the start of a burst. The AGC loop should hold its gain decisions until wake-up is over.
 
 ![Each node of the wake-up chain after pd falls at 2 us, control at 0.3 V, at ss, 1.62 V, 70 C and at ff_hot, extracted blocks](wake_chain.png)
 
@@ -317,7 +317,7 @@ The combiner's cascodes sit in two rows of shared diffusion, its output pfet in 
 
 ![Wake-up window layout, generated from build/gds/window.gds by scripts/plot_layout.py](window_layout.png)
 
-The wake-up window's six boost units are scale pair units in two lvt rows of three, their switches one strip of six gates, and its 0.6 pF timer sits over the NMOS rows. It is drawn and checked (DRC, LVS) in the bias block's configuration.
+The wake-up window's six boost units are scale pair units in two lvt rows of three, their switches one strip of six gates in the row that also holds the two collector gate presets, and its 0.6 pF timer sits over the NMOS rows. It is drawn and checked (DRC, LVS) in the bias block's configuration.
 
 ## Blocks
 
@@ -328,7 +328,7 @@ The wake-up window's six boost units are scale pair units in two lvt rows of thr
 | combiner | cascodes that hold the core's 2 Io1 and Io2 copies at the voltages of the devices they copy, meeting at an inner node that reaches iout through a common-gate pfet, whose gate is released after the wake-up surge; 0.5 pF on the inner node keeps the supply's coupling through the cascodes off iout |
 | ladder | res_high_po string whose current comes from the overdrive of a replica of the pair unit, through a shunt whose compensation capacitor runs to vdd and with 1 pF holding the string's top, so the string does not follow the supply; four matched pfet_01v8_lvt followers, the input-level servo that holds the lowest tail near 0.2 V, the low-end clamp, and a switch that keeps the string off without a reference; a start kick on the shunt's gate while the string is down; the regulator's loop is broken at the port pair replica and replica_copy, tied at the top level |
 | bias | scale reference (a regular-Vt diode of 2.8/2 units at the reference current behind a series switch, driving three squarer pair units that make the pbias branch), nbias from a pbias copy, pcas, power-down buffer and clamps |
-| window | the wake-up window beside the bias: six more squarer pair units on the reference's threshold switched into the pbias branch until a 0.6 pF timer fed from pbias, emptied in power-down, trips its inverter |
+| window | the wake-up window beside the bias: six more squarer pair units on the reference's threshold switched into the pbias branch until a 0.6 pF timer fed from pbias, emptied in power-down, trips its inverter; two switches that hold the collector gates io1g1 and io1g2 at vss in power-down |
 
 ## Not run
 
@@ -337,7 +337,7 @@ The wake-up window's six boost units are scale pair units in two lvt rows of thr
 - Noise below 1 Hz and above 1 MHz is not simulated.
 - The step and wake benches run with the control at 0.3 and 0.9 V only.
 - The step and power-on benches have no row, so `make signoff` does not run them. Their figures come from `signoff sim` at each corner (`make datasheet` runs them), and so does the level against temperature.
-- Power-on is not run at the crossings. Wake-up and the start-up of the scale reference run at ss, 70 C, 1.62 and 1.98 V and at ff, 1.62 V, 70 C in CI, and at ten crossings in `make crossings`, which was not run again after the wake-up window.
+- Power-on is not run at the crossings. Wake-up and the start-up of the scale reference run at ss, 70 C, 1.62 and 1.98 V and at ff, 1.62 V, 70 C in CI, and at ten crossings in `make crossings`, which was not run again after the wake-up window. Wake-up after a 10 ms sleep runs in CI at ss, 1.62 V, 70 C only; at the three corners and the other two hot crossings it was run once (failure note collector-gate-drift). Sleeps between 3 us and 10 ms, and between 10 ms and the power-down operating point that the wake rows start from, were not run.
 - The ripple and line-step benches run the nominal part only, with no mismatch samples. They move vdd alone: ripple on vss, and steps other than 100 mV in 1 us, are not run.
 - Below the control range the model takes the clamp as a hard floor on vc and the shifts from a 50 mV table, so its fold-back is rough (0.95 dB predicted against 0.64 dB on the transistors at ss, 1.62 V, 70 C, `make crossings` on 90adeb7, before the scale reference).
 - The crossings run outside CI, once, at the commit named in doc/crossings.md.

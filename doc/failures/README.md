@@ -40,3 +40,4 @@ One note for each failure met while building the converter, with its cause and f
 | [wake-shunt-cap](wake-shunt-cap.md) | ladder |
 | [wake-presets](wake-presets.md) | ladder, bias |
 | [window-redraw](window-redraw.md) | window, bias |
+| [collector-gate-drift](collector-gate-drift.md) | window, squarer |
