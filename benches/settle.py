@@ -19,7 +19,7 @@ SIGNALS = ("iout", "io1_sq1", "io1_sq2")
 
 # SLEEP BENCH
 SLEEP_START_S = 2e-6  # pd starts to rise here
-SLEEPS = {"0.5": 0.5e-6, "3": 3e-6}  # name, time from the start of pd's rise to the start of its fall
+SLEEPS = ("0.5", "3")  # us from the start of pd's rise to the start of its fall, as the files name them
 SLEEP_RUN_S = 38e-6  # run after each sleep's own falling edge
 PD_EDGE_S = 10e-9
 
@@ -110,11 +110,11 @@ def peaks(folder, run="wake", levels=LEVELS, top=TOP_A):
     return found
 
 
-def sleeps(folder, lengths=SLEEPS, levels=LEVELS):
+def sleeps(folder, names=SLEEPS, levels=LEVELS):
     """Settle times and peaks after each sleep, each from its own falling edge of pd."""
     found = {}
-    for sleep, length in lengths.items():
-        edge = SLEEP_START_S + length
+    for sleep in names:
+        edge = SLEEP_START_S + float(sleep) * 1e-6
         for level in levels:
             time, (pd, supply) = read_columns(folder / f"pd_sleep_{sleep}_{level}.txt", 2)
             rise, fall = pd_window(time, pd, supply)
@@ -161,9 +161,8 @@ def main(argv=None):
     levels = tuple(args.levels or LEVELS)
     try:
         if args.sleep:
-            lengths = {name: float(name) * 1e-6 for name in args.sleep_us} if args.sleep_us else SLEEPS
             found = []
-            for sleep, (times, peak) in sleeps(folder, lengths, levels).items():
+            for sleep, (times, peak) in sleeps(folder, tuple(args.sleep_us or SLEEPS), levels).items():
                 found += lines(times, peak, f"sleep_{sleep.replace('.', 'p')}_")
         else:
             end = END_S if args.end_us is None else args.end_us * 1e-6

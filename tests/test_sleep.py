@@ -42,7 +42,7 @@ def slept(time, target, edge, tau, asleep=1e-3):
     return value
 
 
-def make_run(folder, taus=None, heights=None, sleeps=tuple(settle.SLEEPS), levels=tuple(TARGETS)):
+def make_run(folder, taus=None, heights=None, sleeps=settle.SLEEPS, levels=tuple(TARGETS)):
     """Every signal settles with 1 us from its sleep's edge, unless taus[(sleep, level, signal)] says
     otherwise; heights[(sleep, level)] adds a bump of Iout to that size at 10 us after the edge."""
     taus = taus or {}
