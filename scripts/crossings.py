@@ -9,7 +9,7 @@ from pathlib import Path
 
 CONFIG = "crossings/legexpo.toml"
 CROSSINGS = ["ss_hot", "ff_hot_low_supply", "tt_hot", "ff_cold_high_supply", "ff_cold", "tt_cold_low_supply", "ss_cold_reslow",
-             "ff_hot_reshigh", "ss_hot_reslow", "ff_hot_low_supply_reshigh"]
+             "ff_hot_reshigh", "ff_cold_low_supply_reshigh", "ss_hot_reslow", "ff_hot_low_supply_reshigh"]
 BENCHES = ["sweep", "model", "loop", "sqrange", "combiner", "headroom", "servo", "regulator", "clamp", "noref", "ripple",
            "linestep", "wake", "startup", "wake_chain"]
 
