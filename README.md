@@ -114,7 +114,7 @@ After `make signoff`, the datasheet's plots and the results tables here and in t
 
     make datasheet
 
-Four longer runs stay outside CI. `make crossings` runs the sweep, the model, each block's shortest bench, the supply benches and the wake-up, start-up and wake-up chain benches at ten crossings of the supply, temperature and resistor ranges and writes doc/crossings.md. `make scan` runs the scale-reference scan at every corner and crossing and writes its tables into doc/scale_scan.md. `make yield` runs the 30-sample span and deviation rows at all three corners and writes doc/yield.md. `make groups` then finds each device group's share of the output's mismatch and writes doc/mismatch_groups.md, with the model's sigma against the samples of `make yield`.
+Four longer runs stay outside CI. `make crossings` runs the sweep, the model, each block's shortest bench, the supply benches and the wake-up, start-up and wake-up chain benches at eleven crossings of the supply, temperature and resistor ranges and writes doc/crossings.md. `make scan` runs the scale-reference scan at every corner and crossing and writes its tables into doc/scale_scan.md. `make yield` runs the 30-sample span and deviation rows at all three corners and writes doc/yield.md. `make groups` then finds each device group's share of the output's mismatch and writes doc/mismatch_groups.md, with the model's sigma against the samples of `make yield`.
 
     make crossings
     make scan
