@@ -181,7 +181,7 @@ XMlimit_ctrl8 ctrl_foot limit_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.
 * rail sooner when the control falls.
 * Sense pfets on the four tails share a source with one on the servo tap, so the lowest tail
 * is held near 0.2 V. Weak inversion keeps the sum of the four dominated by the lowest.
-XMsense_tail sense_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=8 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 0.49 uA tail at tt, sets the slew of sense_out onto the capacitor at wake-up
+XMsense_tail sense_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.35 uA tail, sets the slew of sense_out
 XMsense0 sense_out t1a sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 12 at balance, L = 1 and 4 rows (gmid_pfet_01v8_lvt_tt), one n-well with the reference
 XMsense1 sense_out t1b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sense unit
 XMsense2 sense_out t2a sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sense unit
@@ -189,17 +189,17 @@ XMsense3 sense_out t2b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1
 XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reference unit
 XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
-XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=52.29 $ 4.1 pF, dominant pole of the servo loop
-XRzero0 servo_zero zero1 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ 142 kohm at tt in all, a zero near 275 kHz; above the zero the loop's gain is the sense pair's gm times this resistor, so it sets the crossover at ff, 1.62 V, 0 C with res and cap high; ten units in series
-XRzero1 zero1 zero2 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero2 zero2 zero3 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero3 zero3 zero4 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero4 zero4 zero5 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero5 zero5 zero6 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero6 zero6 zero7 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero7 zero7 zero8 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero8 zero8 zero9 vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
-XRzero9 zero9 vss vss sky130_fd_pr__res_high_po_0p35 l=13.28 $ zero resistor unit
+XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF, dominant pole of the servo loop
+XRzero0 servo_zero zero1 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ 230 kohm at tt in all, a zero near the crossover; a 160 um resistor left 42.8 deg of servo margin at ss, 1.62 V, 70 C with res low, and 240 um left the clamp 42.8 deg at ff_hot with res high; ten units of 22.13 um with their nine extra contact ends make the value of one 230 um resistor
+XRzero1 zero1 zero2 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero2 zero2 zero3 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero3 zero3 zero4 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero4 zero4 zero5 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero5 zero5 zero6 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero6 zero6 zero7 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero7 zero7 zero8 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero8 zero8 zero9 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
+XRzero9 zero9 vss vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit
 XMdrive sout sense_out vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ sinks up to 10 uA at ff_hot, gm/ID 26 at L = 1 and 0.9 V control (gmid_nfet_01v8_lvt_tt)
 XMfloor_clamp vdd nbias sense_out vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds sense_out near nbias - Vth, about 0.1 V
 XMfloor sout nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ floor of 20 nA a follower

@@ -479,8 +479,8 @@ The budget splits in two. About 5 us go to the bias lines in series, pbias, then
      - tests of the sweep configuration and summary; README.
    * - Servo 40.7, clamp 29.3 deg at ff, 1.62 V, 0 C, res, cap high (4fb0b08).
      - stability at a crossing
-     - Zero 142 kohm, 4.1 pF, tail 0.49 uA: 67.4 and 57.2 deg on the fix's tree (failure note servo-zero-cold-reshigh).
-     - make crossings.
+     - None: three attempts cost wake-up at ss, 1.62 V, 70 C or ss_cold sample 26 (failure note servo-zero-cold-reshigh).
+     - signoff/pending; make crossings.
 
 Unless a line says otherwise, the figures above come from ``signoff sim`` of the wake, startup, wake_sleep, power, pd, noref and wake_low benches on the circuits and layouts of 693fc29, which makes the window a block of its own (every block extracted, run on its tree before its comments and documents were final; CI on a fresh clone of 212b400 gave the same figures); the window inside the bias block (2b0f01e) gave figures within 0.35 us of these, and the "before" figures from the datasheet of 63e2e8b and the runs of the issue on 359b361.
 

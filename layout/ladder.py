@@ -4,13 +4,13 @@ import gdstk
 
 from rows import (CUT, LI, LICON, MCON, MET1, MET2, MIM_LEFT, MIM_RIGHT, NPC, NSDM, NWELL, POLY, PSDM,
                   RING_CLEARANCE, ROW_GAP, TAP, TAP_W, TRACK_PITCH, TRACK_W, VIA, VIA_CUT, Block, mim, segment,
-                  raised, series, single)
+                  series, single)
 
 DNWELL, POLYRES, RPM = (64, 18), (66, 13), (86, 20)
 
 # STRING AND ZERO RESISTOR
 UNIT_W, UNIT_L = 0.69, 24.24           # res_high_po_0p69 string unit
-ZERO_W, ZERO_L = 0.35, 13.28           # res_high_po_0p35, ten in series make the 142 kohm zero resistor
+ZERO_W, ZERO_L = 0.35, 22.13           # res_high_po_0p35, ten in series make the 230 um zero resistor
 ZERO_UNITS = 10
 RES_SPACE = 0.48
 HEAD = 2.08                            # poly beyond the body, which holds the 2.0 um contact slot
@@ -30,15 +30,11 @@ CHAIN = {  # slots of each segment's units in the string's order
 }
 
 # CAPACITORS
-SHUNT_CAP = 38.73                      # 3 pF
-SERVO_CAP = (38.73, 52.29)             # 4.1 pF, grown upward from the shunt's size, so that no other device moves
+SHUNT_CAP = 38.73                      # 3 pF, also the servo's
 TAP2_CAP = 22.36                       # 1 pF
 CAP_GAP = 2.0
 
 # MOS UNITS
-# The servo's tail grows upward from where its 2 um strip began, so that no device of the ladder
-# moves: the extraction then keeps its device order, and the macro its mismatch draw.
-SENSE_TAIL_BOTTOM = 1.0
 PAIR_W, PAIR_L = 2.0, 13.0
 LIMIT_W, LIMIT_L = 1.0, 4.0
 SOURCE_W, SOURCE_L = 12.0, 6.0
@@ -303,7 +299,7 @@ def feed_rows():
     feed = series(1.15, 8.0, "pbias", "replica_gate", "vdd")
     end = dummy(1.15, 1.0, "vdd")
     first = [segment([end] + [feed] * 4 + [end]),
-             segment([raised(single(3.0, 8.0, "pbias", "sense_source", "vdd"), SENSE_TAIL_BOTTOM),
+             segment([single(2.0, 8.0, "pbias", "sense_source", "vdd"),
                       single(4.0, 0.5, "pbias", "shunt_source", "vdd")], gap=1.5)]
     second = [segment([end] + [feed] * 4 + [end]),
               segment([single(1.0, 0.5, "pdl", "shunt_gate", "vdd"),
@@ -384,15 +380,14 @@ def build(path):
 
     # CAPACITORS
     caps_y = pmos_top + RING_CLEARANCE + 2.0
-    caps = [("shunt_gate", "vdd", (SHUNT_CAP, SHUNT_CAP)), ("sense_out", "servo_zero", SERVO_CAP),
-            ("tap2", "vss", (TAP2_CAP, TAP2_CAP))]
-    cap_span = sum(width + MIM_LEFT + MIM_RIGHT for _, _, (width, _) in caps) + CAP_GAP * (len(caps) - 1)
+    caps = [("shunt_gate", "vdd", SHUNT_CAP), ("sense_out", "servo_zero", SHUNT_CAP), ("tap2", "vss", TAP2_CAP)]
+    cap_span = sum(size + MIM_LEFT + MIM_RIGHT for _, _, size in caps) + CAP_GAP * (len(caps) - 1)
     x = -cap_span / 2 + MIM_LEFT
     pads = []
-    for top_net, bottom_net, (width, length) in caps:
-        bottom_pad, top_pad = mim(ladder, x, caps_y, width, length)
+    for top_net, bottom_net, size in caps:
+        bottom_pad, top_pad = mim(ladder, x, caps_y, size, size)
         pads += [(bottom_net, bottom_pad), (top_net, top_pad)]
-        x += width + MIM_RIGHT + CAP_GAP + MIM_LEFT
+        x += size + MIM_RIGHT + CAP_GAP + MIM_LEFT
     for index, (net, pad) in enumerate(pads):
         y_track = caps_y + 1.0 + index * 1.2
         centre = (pad[0] + pad[2]) / 2

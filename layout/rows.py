@@ -37,12 +37,6 @@ def single(width, length, gate, drain, source):
     return (width, length, [drain, source], [gate])
 
 
-def raised(strip, bottom):
-    """A strip whose diffusion starts `bottom` above the row's lowest diffusion edge, where a
-    strip is otherwise centred in its row."""
-    return strip + (bottom,)
-
-
 def series(width, length, gate, drain, source):
     """A strip of two gates in series, their shared node uncontacted."""
     return (width, length, [drain, None, source], [gate, gate])
@@ -106,9 +100,8 @@ class Block:
             if number:
                 x += seg["gap"]
             seg_x0 = x
-            for strip in seg["strips"]:
-                strip_w, gate_l, sd_nets, gate_nets = strip[:4]
-                y0 = diff_y0 + (strip[4] if len(strip) > 4 else (width - strip_w) / 2)
+            for strip_w, gate_l, sd_nets, gate_nets in seg["strips"]:
+                y0 = diff_y0 + (width - strip_w) / 2
                 y1 = y0 + strip_w
                 length = len(sd_nets) * SD_LEN + len(gate_nets) * gate_l
                 self.rect(DIFF, x, y0, x + length, y1)

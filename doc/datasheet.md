@@ -279,13 +279,13 @@ Over the 90 samples of `make signoff` on commits 212b400 and b703058 (extracted 
 
 ## Crossings
 
-The sweep, the model and each block's shortest bench were run once at ten crossings of the supply, temperature and resistor ranges (`make crossings` on commit 63e2e8b, extracted blocks). The table is doc/crossings.md.
+The sweep, the model and each block's shortest bench were run once at ten crossings of the supply, temperature and resistor ranges (`make crossings` on commit 63e2e8b, extracted blocks). The table is doc/crossings.md. `make crossings` now holds an eleventh, ff, 1.62 V, 0 C with res and cap high, which that run did not reach. There only the servo and clamp benches have run, and both miss: the servo has 40.7 deg of phase margin at 0.3 V control and 29.3 deg with the clamp holding, against 45 deg (`signoff sim` on 4fb0b08, extracted blocks). The loop settles, and the clamp's load step passes its final value no more than once. The case stands in signoff/pending after three recorded attempts (failure note servo-zero-cold-reshigh).
 
-- Every figure holds at every crossing. Span is 22.1 to 22.6 dB, deviation 1.52 to 1.81 dB, and nothing folds back below 0.3 V.
+- Every figure of that run holds at every one of its crossings. Span is 22.1 to 22.6 dB, deviation 1.52 to 1.81 dB, and nothing folds back below 0.3 V.
 - The model stays within 0.16 dB of the transistors at every crossing (0.159 dB at ff, 1.62 V, 0 C).
 - The resistor corners crossed against the transistor corners move the span by 0.1 dB or less, because nothing in the scale reference or the taps depends on the sheet resistance.
 - Supply rejection is 12.5 to 16.8 dB/V at worst and the line step moves Iout by 1.02 dB at most, both at ss, 1.62 V, 70 C with low resistors, through the shunt gate's wiring in the drawn ladder (failure note string-gate-coupling). On the ladder's schematic they were 4.4 to 9.4 dB/V and 0.28 dB (7b0b728).
-- The thinnest margins are the servo's 45.9 deg at ss, 1.62 V, 70 C with low resistors (failure note servo-zero-reslow), the clamp's 50.0 deg at ff, 1.98 V, 0 C, and 7.9 mV of saturation margin at ff, 1.62 V, 70 C.
+- The thinnest margins in that run were the servo's 45.9 deg at ss, 1.62 V, 70 C with low resistors (failure note servo-zero-reslow), the clamp's 50.0 deg at ff, 1.98 V, 0 C, and 7.9 mV of saturation margin at ff, 1.62 V, 70 C.
 
 The span, deviation, fold-back, slope and saturation rows at the hot and cold crossings gate in CI as project rows on a moved locked corner. The scale reference's scan over all of these points is in doc/scale_scan.md, from an earlier commit with the core alone extracted.
 
@@ -341,7 +341,7 @@ The wake-up window's six boost units are scale pair units in two lvt rows of thr
 - Noise below 1 Hz and above 1 MHz is not simulated.
 - The step and wake benches run with the control at 0.3 and 0.9 V only.
 - The step and power-on benches have no row, so `make signoff` does not run them. Their figures come from `signoff sim` at each corner (`make datasheet` runs them), and so does the level against temperature.
-- Power-on is not run at the crossings. Wake-up and the start-up of the scale reference run at ss, 70 C, 1.62 and 1.98 V and at ff, 1.62 V, 70 C in CI, and at ten crossings in `make crossings`, which was not run again after the wake-up window. Wake-up after a 10 ms sleep runs in CI at ss, 1.62 V, 70 C only; at the three corners and the other two hot crossings it was run once (failure note collector-gate-drift). Sleeps between 3 us and 10 ms, and between 10 ms and the power-down operating point that the wake rows start from, were not run.
+- Power-on is not run at the crossings. Wake-up and the start-up of the scale reference run at ss, 70 C, 1.62 and 1.98 V and at ff, 1.62 V, 70 C in CI, and at the ten crossings of the last `make crossings`, which was not run again after the wake-up window. Wake-up after a 10 ms sleep runs in CI at ss, 1.62 V, 70 C only; at the three corners and the other two hot crossings it was run once (failure note collector-gate-drift). Sleeps between 3 us and 10 ms, and between 10 ms and the power-down operating point that the wake rows start from, were not run.
 - The ripple and line-step benches run the nominal part only, with no mismatch samples. They move vdd alone: ripple on vss, and steps other than 100 mV in 1 us, are not run.
 - Below the control range the model takes the clamp as a hard floor on vc and the shifts from a 50 mV table, so its fold-back is rough (0.95 dB predicted against 0.64 dB on the transistors at ss, 1.62 V, 70 C, `make crossings` on 90adeb7, before the scale reference).
-- The crossings run outside CI, once, at the commit named in doc/crossings.md.
+- The crossings run outside CI, once, at the commit named in doc/crossings.md; at the eleventh crossing only the servo and clamp benches have run.
