@@ -27,7 +27,7 @@ Three attempts, recorded:
 
 1. Zero resistor 0.8 times, capacitor 1.1 times, drawn (the capacitor grown upward, so no other device moves): 62.8 and 50.0 deg at this crossing (`signoff sim`, every block extracted), but wake-up at ss, 1.62 V, 70 C takes 19.80 us, and 6 of 30 mismatch samples there take longer than 20 us (worst 20.45 us), against 2 of 30 (20.13 us) that the pending row wake_samples_ss_hot lists (wake_low with 30 samples).
 2. Zero resistor 0.6 times (142 kohm), capacitor 1.35 times (4.1 pF), sense tail 3/8, drawn, 0237d50: 67.4 and 57.2 deg at this crossing, at least 46.6 deg (servo) and 78.2 deg (clamp) at the other ten crossings, 3 of 30 samples at ss, 1.62 V, 70 C over 20 us (worst 20.20 us). CI on a fresh clone fails the met row wake_samples: ss_cold sample 26 wakes in 20.38 us, against 17.80 us before, because its late overshoot reaches 0.502 dB.
-3. The same with less tail or more capacitor (the rows from 0.6 and 1.4 times down in the table): every size that keeps sample 26 inside the band slows the wake-up at ss, 1.62 V, 70 C to 19.63 to 19.92 us, and the one nearest, 1.4 times with the 3/8 tail, keeps sample 26 only 0.002 dB inside the band, as 4fb0b08 does.
+3. The same with less tail or more capacitor (the rows from 0.6 and 1.4 times down in the table): every size whose wake-up was run and that keeps sample 26 inside the band slows the wake-up at ss, 1.62 V, 70 C to 19.63 to 19.92 us (the 2/8 tail's wake-up was not run), and the one nearest, 1.4 times with the 3/8 tail, keeps sample 26 only 0.002 dB inside the band, as 4fb0b08 does.
 
 A larger drive (24/0.5) wins the wake-up back at ss, 1.62 V, 70 C but costs 0.9 us at ff_hot and a 24 um row, and any device that moves in the drawing makes Magic list the ladder's devices in another order, which gives them other mismatch draws (failure note window-redraw); the resistor lengths and the capacitor grown upward are the changes that keep the order (extracted netlists compared device by device).
 
