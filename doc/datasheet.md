@@ -10,7 +10,7 @@ We give three kinds of figure, and each table says which it holds. Extracted mea
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vctrl | input | control, 0.3 to 0.9 V, gate input only |
-| ibias | input | 1 uA reference, sunk into an nfet diode, opened in power-down |
+| ibias | input | 1 uA reference, sunk into an nfet diode, opened in power-down; the reference must be up before pd falls, so that its 1 uA flows as soon as ibias is closed, and the wake-up times count from pd's fall with it up |
 | pd | input | power-down, active high, CMOS level |
 | iout | output | sourced into a diode-connected nfet_01v8 mirror input, compliance 0 to vdd - 0.35 V |
 
