@@ -125,6 +125,7 @@ WAKE_CASES = [
     ("wake_ss_hot", "from power-down", "peak_over_db", "excursion_db_0p3"),
     ("wake_ff_low_supply", "from power-down", "peak_over_db", "excursion_db_0p3"),
     ("wake_sleep_0p5", "after 0.5 us of power-down", "sleep_0p5_peak_over_db", None),
+    ("wake_sleep_0p5_ss_high_supply", "after 0.5 us of power-down", "sleep_0p5_peak_over_db", None),
     ("wake_sleep_3", "after 3 us of power-down", "sleep_3_peak_over_db", None),
     ("wake_sleep_10ms", "after 10 ms of power-down, 0.3 V only", "sleep_10000_peak_over_db", None),
     ("wake_samples", "mismatch samples, 0.3 V only", "peak_over_db", "excursion_db_0p3"),
