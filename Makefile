@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 2  # ngspice runs at a time
 
-.PHONY: sweep test pytest signoff tables crossings scan layout datasheet yield groups
+.PHONY: sweep test pytest signoff tables crossings scan layout datasheet yield groups sleeps
 
 # Python packages, installed once from requirements.txt
 SETUP := build/requirements.done
@@ -64,6 +64,11 @@ groups: $(SETUP)
 # the sweep, each block's shortest bench and the wake-up benches at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# the wake_sleep bench at the twelve crossings of tt, ss and ff with 1.62 and 1.98 V and 0 and 70 C, outside CI,
+# and its table in the datasheet's wake-up section
+sleeps: $(SETUP) layout
+	$(PYTHON) scripts/sleep_table.py
 
 # the scale-reference scan at every corner and crossing, outside CI, and its tables in doc/scale_scan.md
 scan: $(SETUP) layout

@@ -9,10 +9,10 @@ xref vdd ibias reference
 Vpd pd 0 0
 Rdrive drive vctrl 10k
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
-xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin replica replica ladder
+xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin replica replica servo_zero ladder
 xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b pin nin core
 xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
-xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout legexpo_wires
+xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout servo_zero legexpo_wires
 xload iout 0 load
 .ends
 

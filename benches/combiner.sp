@@ -13,7 +13,7 @@ Rdrive drive vctrl 10k
 xref vdd ibias reference
 Vpd pd 0 0
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
-xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica ladder
+xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica servo_zero ladder
 xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b pin_core nin_core core
 Vio1 fbo1 fb1 0
 Vio2 fbo2 fb2 0
@@ -21,7 +21,7 @@ Vpin pin_core pin 0
 Vnin nin nin_core 0
 xcombiner vdd 0 io1g1 fb2 pin nin iout_block nbias pcas pdh pdl combiner
 Vout iout_block iout 0
-xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout legexpo_wires
+xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout servo_zero legexpo_wires
 xload iout 0 load
 
 .control

@@ -10,7 +10,7 @@ xref vdd ibias reference
 Vpd pd 0 0
 Rdrive drive vctrl 10k
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
-xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica ladder
+xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica servo_zero ladder
 xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fbo1 fb1 fbo2 fb2 t1a t1b t2a t2b pin nin core
 xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
 .ends

@@ -28,7 +28,7 @@ XMl iout iout vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd
 * Estimates of the wires between the blocks and to the pins, until the top level is drawn. They
 * sit outside every drawn cell, because LVS refuses ideal elements in the schematic it matches,
 * and reach the macro's inner nets by their hierarchical names (xdut.nbias).
-.subckt legexpo_wires vss nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout
+.subckt legexpo_wires vss nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout servo_zero
 * bias lines run the length of the macro
 Cw_nbias nbias vss 30f
 Cw_pbias pbias vss 30f
@@ -51,6 +51,8 @@ Cw_io1g2 io1g2 vss 30f
 Cw_fb2 fb2 vss 10f
 Cw_pin pin vss 10f
 Cw_nin nin vss 10f
+* the servo's zero node, ladder to its power-down reset in the window beside the bias
+Cw_servo_zero servo_zero vss 20f
 * pins
 Cw_vctrl vctrl vss 10f
 Cw_iout iout vss 10f
@@ -63,7 +65,7 @@ Rpd pdrive pd 1k
 xref vdd ibias reference
 xdut vdd 0 vctrl ibias pd iout legexpo
 xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.threshold xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
-+ xdut.io1g1 xdut.io1g2 xdut.fb2 xdut.pin xdut.nin vctrl iout legexpo_wires
++ xdut.io1g1 xdut.io1g2 xdut.fb2 xdut.pin xdut.nin vctrl iout xdut.servo_zero legexpo_wires
 .ends
 
 * the macro on a moving supply: as the converter, with ibias from the mirror on vdd
@@ -73,5 +75,5 @@ Rpd pdrive pd 1k
 xref vdd ibias supply_reference
 xdut vdd 0 vctrl ibias pd iout legexpo
 xwires 0 xdut.nbias xdut.pbias xdut.pcas xdut.pdh xdut.pdl xdut.threshold xdut.vc xdut.vr1 xdut.vr2 xdut.t1a xdut.t1b xdut.t2a xdut.t2b
-+ xdut.io1g1 xdut.io1g2 xdut.fb2 xdut.pin xdut.nin vctrl iout legexpo_wires
++ xdut.io1g1 xdut.io1g2 xdut.fb2 xdut.pin xdut.nin vctrl iout xdut.servo_zero legexpo_wires
 .ends

@@ -21,10 +21,10 @@ CONVERTER = """xref vdd ibias reference
 Vpd pd 0 0
 Rdrive drive vctrl 10k
 xbias vdd 0 ibias pd nbias pbias pcas pdh pdl threshold bias
-xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica_loop ladder
+xladder vdd 0 vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 servo servo replica replica_loop servo_zero ladder
 xcore vdd 0 vc vr1 vr2 nbias pcas io1g1 io1g2 fb1 fb1 fb2 fb2 t1a t1b t2a t2b pin nin core
 xcombiner vdd 0 io1g1 fb2 pin nin iout nbias pcas pdh pdl combiner
-xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout legexpo_wires
+xwires 0 nbias pbias pcas pdh pdl threshold vc vr1 vr2 t1a t1b t2a t2b io1g1 io1g2 fb2 pin nin vctrl iout servo_zero legexpo_wires
 xload iout 0 load"""
 
 # The ladder alone, powered up: pbias and nbias from diodes of the bias block's units at 1 uA,
@@ -42,7 +42,7 @@ Isin sin 0 1u
 XMsin0 sin sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMsin1 sin sin vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=6 as=3.48 ad=3.48 ps=24.58 pd=24.58
 Rdrive drive vctrl 10k
-xladder vdd 0 vctrl pbias nbias pdh pdl tail tail tail tail vc vr1 vr2 sout sin replica replica_loop ladder"""
+xladder vdd 0 vctrl pbias nbias pdh pdl tail tail tail tail vc vr1 vr2 sout sin replica replica_loop servo_zero ladder"""
 
 
 def deck(header, netlist_path, alone):

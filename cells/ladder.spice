@@ -1,4 +1,4 @@
-.subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin replica replica_copy
+.subckt ladder vdd vss vctrl pbias nbias pdh pdl t1a t1b t2a t2b vc vr1 vr2 sout sin replica replica_copy servo_zero
 
 * The string regulator's loop is broken at a port pair: replica is the string's replica tap and
 * replica_copy the copy units' sources and p-well. The level above ties them, and a bench can
@@ -189,6 +189,7 @@ XMsense3 sense_out t2b sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1
 XMsense_ref reference_out servo_tap sense_source sense_source sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reference unit
 XMload_diode reference_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load, keeps reference_out near 0.42 V
 XMload sense_out reference_out vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror load output
+* servo_zero is a port: the window block empties the capacitor in power-down.
 XCservo sense_out servo_zero sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 $ 3 pF, dominant pole of the servo loop
 XRzero0 servo_zero zero1 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ 230 kohm at tt in all, a zero near the crossover; a 160 um resistor left 42.8 deg of servo margin at ss, 1.62 V, 70 C with res low, and 240 um left the clamp 42.8 deg at ff_hot with res high; ten units of 22.13 um with their nine extra contact ends make the value of one 230 um resistor
 XRzero1 zero1 zero2 vss sky130_fd_pr__res_high_po_0p35 l=22.13 $ zero resistor unit

@@ -1,4 +1,4 @@
-.subckt window vdd vss threshold pbias pdh io1g1 io1g2
+.subckt window vdd vss threshold pbias pdh io1g1 io1g2 servo_zero
 
 * WAKE-UP WINDOW
 * A block of its own beside the bias, last in the macro's netlist, so the fixed-seed mismatch
@@ -39,4 +39,13 @@ XMboost5_lower boost_mid5 threshold vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=13
 * vss, every sleep ends where a sleep of seconds does.
 XMpreset1 io1g1 pdh vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ io1g1 under 50 mV 0.3 us after pd rises at ss, 70 C, inside a 0.5 us sleep
 XMpreset2 io1g2 pdh vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as for squarer 1
+
+* SERVO RESET
+* The input-level servo's 3 pF capacitor in the ladder, from sense_out to servo_zero, empties
+* through its 230 kohm zero resistor over microseconds. Left charged after a short sleep, it let
+* the servo drive the followers at once at wake-up, before the collectors' surge, and the control
+* follower's limiter then held vc near vdd (failure note servo-charge-sleep). With sense_out
+* held at vss by the ladder's drive_off and servo_zero by this switch, every sleep starts the
+* servo empty, as a long one does.
+XMservo_reset servo_zero pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a few kohm on: the 3 pF empties in tens of ns, inside a 0.3 us sleep; off, it leaks nothing, as servo_zero sits at vss
 .ends

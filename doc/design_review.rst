@@ -481,6 +481,10 @@ The budget splits in two. About 5 us go to the bias lines in series, pbias, then
      - stability at a crossing
      - None: three attempts cost wake-up at ss, 1.62 V, 70 C or ss_cold sample 26 (failure note servo-zero-cold-reshigh).
      - signoff/pending; make crossings.
+   * - A 0.5 us sleep woke in 24.68 us at ss, 1.98 V, 0 C (8a77672).
+     - binding row at a crossing
+     - The window empties the servo's capacitor in power-down (failure note servo-charge-sleep).
+     - wake_sleep_0p5_ss_high_supply row; make sleeps.
 
 Unless a line says otherwise, the figures above come from ``signoff sim`` of the wake, startup, wake_sleep, power, pd, noref and wake_low benches on the circuits and layouts of 693fc29, which makes the window a block of its own (every block extracted, run on its tree before its comments and documents were final; CI on a fresh clone of 212b400 gave the same figures); the window inside the bias block (2b0f01e) gave figures within 0.35 us of these, and the "before" figures from the datasheet of 63e2e8b and the runs of the issue on 359b361.
 

@@ -52,7 +52,7 @@ HOLE_GAP = 2.6                         # between two holes' diffusions and taps
 DNW_GAP = 3.6                          # from a substrate diffusion to a hole's diffusion
 
 PORTS = ["vdd", "vss", "vctrl", "pbias", "nbias", "pdh", "pdl", "t1a", "t1b", "t2a", "t2b",
-         "vc", "vr1", "vr2", "sout", "sin", "replica", "replica_copy"]
+         "vc", "vr1", "vr2", "sout", "sin", "replica", "replica_copy", "servo_zero"]
 # The shunt's gate must follow vdd: its spine runs innermost, beside vdd's, so its tracks cross
 # no other spine. Each fF from it to a quiet net passes ripple to the string.
 LEFT_SPINES = ["shunt_gate", "vdd", "vss", "servo_zero", "string_foot", "replica", "clamp_tap", "tap2",

@@ -12,9 +12,10 @@ RESET_W, RESET_L = 1.0, 0.5
 WINDOW_N_W, WINDOW_N_L = 4.0, 0.5       # the timer inverter's strong pull-down
 WINDOW_P_W, WINDOW_P_L = 1.0, 4.0       # and its weak pull-up
 PRESET_W, PRESET_L = 2.0, 0.5           # collector gate presets
+SERVO_RESET_W, SERVO_RESET_L = 1.0, 0.5  # empties the servo capacitor
 
-PORTS = ["vdd", "vss", "threshold", "pbias", "pdh", "io1g1", "io1g2"]
-LEFT_SPINES = ["vss", "vdd", "pdh", "io1g1", "io1g2"]
+PORTS = ["vdd", "vss", "threshold", "pbias", "pdh", "io1g1", "io1g2", "servo_zero"]
+LEFT_SPINES = ["vss", "vdd", "pdh", "io1g1", "io1g2", "servo_zero"]
 RIGHT_SPINES = ["threshold", "pbias", "boost_top", "window", "timer"]
 
 
@@ -32,7 +33,8 @@ def nmos_switch_row():
     reset = single(RESET_W, RESET_L, "pdh", "timer", "vss")
     window = single(WINDOW_N_W, WINDOW_N_L, "timer", "window", "vss")
     presets = [single(PRESET_W, PRESET_L, "pdh", net, "vss") for net in ("io1g1", "io1g2")]
-    return presets + [reset, window, switches]
+    servo_reset = single(SERVO_RESET_W, SERVO_RESET_L, "pdh", "servo_zero", "vss")
+    return presets + [servo_reset, reset, window, switches]
 
 
 def pmos_row():

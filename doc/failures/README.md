@@ -42,3 +42,4 @@ One note for each failure met while building the converter, with its cause and f
 | [window-redraw](window-redraw.md) | window, bias |
 | [collector-gate-drift](collector-gate-drift.md) | window, squarer |
 | [servo-zero-cold-reshigh](servo-zero-cold-reshigh.md) | ladder |
+| [servo-charge-sleep](servo-charge-sleep.md) | window, ladder |
