@@ -23,4 +23,12 @@ The larger extra sink mends only the slow return of vc, not the early drive. It 
 
 Fix: a 1/0.5 nfet switch on pdh in the window block holds servo_zero at vss in power-down. The ladder's drive_off already holds sense_out there, so the capacitor empties in tens of ns, and every sleep starts the servo empty, as a long one does. servo_zero is a port of the ladder, and an estimated 20 fF of wire goes to the window. The window stays last in the macro's netlist, so the other blocks keep their mismatch draw. The extracted ladder lists the same devices in the same order as before.
 
-After the fix, `signoff sim` of wake_sleep at ss_cold and vdd = 1.98 on the tree of the fix gives 16.02 us at 0.3 V and 13.58 us at 0.9 V after the 0.5 us sleep. Copies of that run's deck, with other sleeps and control levels and the output's settling only, gave these times at 0.3 V control: 15.89, 16.02, 16.10, 16.19, 16.29, 16.34, 16.54, 16.69 and 16.86 us after sleeps of 0.3, 0.5, 0.7, 1, 1.5, 2, 5, 10 and 30 us, and 17.31 us from the power-down operating point. At 0.45 V they gave 16.85 and 17.01 us after 0.5 and 1 us and 18.12 us from the power-down operating point, at 0.6 V 13.06 and 13.22 us after 0.5 and 1 us and 14.44 us from there, at 0.75 V 13.19 us after 0.5 us, and at 0.9 V 13.58 us after 0.5 us and 13.40 us from there. The datasheet's wake-up section gives the wake_sleep bench at the twelve crossings (`make sleeps`).
+After the fix, `signoff sim` of wake_sleep at ss_cold and vdd = 1.98 on the tree of the fix gives 16.02 us at 0.3 V and 13.58 us at 0.9 V after the 0.5 us sleep. Copies of that run's deck, with other sleeps and control levels and the output's settling only, gave these times at 0.3 V control: 15.89, 16.02, 16.10, 16.19, 16.29, 16.34, 16.54, 16.69 and 16.86 us after sleeps of 0.3, 0.5, 0.7, 1, 1.5, 2, 5, 10 and 30 us, and 17.31 us from the power-down operating point. At 0.45 V they gave 16.85 and 17.01 us after 0.5 and 1 us and 18.12 us from the power-down operating point, at 0.6 V 13.06 and 13.22 us after 0.5 and 1 us and 14.44 us from there, at 0.75 V 13.19 us after 0.5 us, and at 0.9 V 13.58 us after 0.5 us and 13.40 us from there. Copies of the wake_sleep decks that `make sleeps` left on d690506, at three hot crossings, gave (output's settling only, us):
+
+| Crossing | Control | 0.3 us | 1 us | 10 us | 100 us | 1 ms | from power-down |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | 0.3 V | 17.26 | 17.82 | 18.60 | 19.05 | 19.33 | 19.52 |
+| ss, 1.98 V, 70 C | 0.3 V | 16.94 | 17.44 | 18.20 | 18.65 | | 19.04 |
+| ff, 1.62 V, 70 C | 0.3 V | 16.87 | 16.89 | 16.59 | 16.35 | | 16.03 |
+
+At ss, 1.62 V, 70 C they also gave 18.07, 18.38 and 18.84 us after 2, 5 and 30 us at 0.3 V; at 0.45 V 14.14, 14.47 and 14.98 us after 0.5, 3 and 100 us and 18.34 us from the power-down operating point; at 0.6 V 14.45 and 14.83 us after 0.5 and 3 us; and at 0.9 V 13.73 us after 0.3 us. At ss, 1.98 V, 70 C, 0.45 V: 13.87 us after 0.5 us and 18.40 us from there. At ff, 1.62 V, 70 C, 0.45 V: 16.28 us after 0.5 us and 15.91 us from there. The 10 ms sleep at ss, 1.62 V, 70 C is the wake_sleep_10ms row, 19.53 us. The datasheet's wake-up section gives the wake_sleep bench at the twelve crossings (`make sleeps`).
