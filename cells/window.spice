@@ -42,9 +42,9 @@ XMpreset2 io1g2 pdh vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps
 
 * SERVO RESET
 * The input-level servo's 3 pF capacitor in the ladder, from sense_out to servo_zero, empties
-* through its 230 kohm zero resistor over microseconds. Left charged after a short sleep, it let
+* through its 230 kohm zero resistor over microseconds. Left charged after a short sleep, it makes
 * the servo drive the followers at once at wake-up, before the collectors' surge, and the control
-* follower's limiter then held vc near vdd (failure note servo-charge-sleep). With sense_out
+* follower's limiter then holds vc near vdd (failure note servo-charge-sleep). With sense_out
 * held at vss by the ladder's drive_off and servo_zero by this switch, every sleep starts the
 * servo empty, as a long one does.
 XMservo_reset servo_zero pdh vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a few kohm on: the 3 pF empties in tens of ns, inside a 0.3 us sleep; off, it leaks nothing, as servo_zero sits at vss
