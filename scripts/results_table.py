@@ -165,9 +165,14 @@ def point_text(corner, settings):
     return " ".join([corner] + [f"{name}={value:g}" for name, value in settings.items()])
 
 
+def post_log(spec, bench, where):
+    """The post script's log of a bench at one point, in the folder that signoff sim names after it."""
+    return Path(spec) / bench / where.replace(" ", "_").replace("=", "_") / "post.log"
+
+
 def run_figures(spec, bench, where, names):
     """Figures that the bench's post script printed at one point, each of them required."""
-    path = Path(spec) / bench / where.replace(" ", "_").replace("=", "_") / "post.log"
+    path = post_log(spec, bench, where)
     found = printed(path)
     missing = [name for name in names if name not in found]
     if missing:

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import figure_text, printed, replace  # noqa: E402
+from results_table import figure_text, post_log, printed, replace  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc/datasheet.md"
@@ -35,9 +35,9 @@ def folder(point):
 
 
 def run_folder(point):
-    """The bench's own folder inside a run: signoff sim writes temp before vdd, temp as a float."""
+    """The bench's own folder inside a run: signoff sim names the point with temp before vdd, temp as a float."""
     corner, vdd, temp = point
-    return folder(point) / "spec" / BENCH / f"{corner}_temp_{float(temp)}_vdd_{vdd}"
+    return post_log(folder(point) / "spec", BENCH, f"{corner} temp={float(temp)} vdd={vdd}").parent
 
 
 def run(point):
@@ -89,7 +89,7 @@ def table(results, commit):
         cells = [figure_text(found[(sleep, level)]) for sleep in SLEEPS for level in LEVELS]
         worst = max(found.values())
         status = "met" if worst <= LIMIT_US else "MISSED"
-        lines.append(f"| {point_text(point)} | " + " | ".join(cells) + f" | {figure_text(worst)} | at most 20 us | {status} |")
+        lines.append(f"| {point_text(point)} | " + " | ".join(cells) + f" | {figure_text(worst)} | at most {LIMIT_US:g} us | {status} |")
     return "\n".join([START] + lines + [END])
 
 
